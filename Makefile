@@ -1,0 +1,50 @@
+# Tokavel build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/tokavel.toml
+CORNER ?= tt
+
+.PHONY: all netlists encoder tables test signoff main tail-check encoder-synth clean
+
+all: netlists encoder
+
+# Regenerate array and top-level netlists
+netlists:
+	$(PYTHON) ip/generate.py
+
+# Compile the encoder image for d_cosim
+encoder: build/encoder/encoder
+
+build/encoder/encoder: rtl/encoder.sv
+	bash scripts/encoder_check.sh cosim
+
+# Build gm/ID, delay and headroom tables from ngspice sweeps
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+	$(PYTHON) sizing/headroom.py
+
+# Run the unit and logic tests
+test: encoder
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Run the whole sign-off
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+# Convert the 190.625 MHz sine at one corner and plot its spectrum
+main: all
+	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $(CORNER)
+	$(PYTHON) scripts/plot_spectrum.py build/signoff/tokavel.sim.sine_hf/spec/sine_hf/$(CORNER) build/spectrum_$(CORNER).png
+
+# Move slice 31's threshold by 1 % more tail current
+tail-check:
+	$(PYTHON) scripts/tail_sensitivity.py $(CORNER)
+
+# Check the encoder maps to cells with no latch
+encoder-synth:
+	yosys -q -p "read_slang rtl/encoder.sv; synth -top encoder; stat"
+
+clean:
+	rm -rf build

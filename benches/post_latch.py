@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Comparator latch figures"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tokavel.blocks import latch_figures
+from tokavel.measure import Post, read_table
+
+
+def main(post):
+    period = post.period()
+
+    # Read the transient
+    path = post.run_folder() / "latch.txt"
+    table = read_table(path, ["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
+    post.progress(f"{len(table)} time points, period {period * 1e9:g} ns")
+
+    # The input alternates sign every period, positive in even periods
+    def expected(time):
+        return 1 if int(np.floor(time / period)) % 2 == 1 else -1
+
+    result = latch_figures(table, expected)
+    post.progress(f"{result['decisions']} latch periods judged")
+    post.figure("strobe_swing_v", result["swing_v"])
+    post.figure("regeneration_ps", result["regeneration_s"] * 1e12)
+    post.figure("errors", result["errors"])
+    post.figure("equal_ps", result["equal_s"] * 1e12)
+
+
+if __name__ == "__main__":
+    sys.exit(Post("post_latch").run(main))

@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Threshold sweep figures"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tokavel.measure import Post, read_table, slice_thresholds, threshold_figures
+
+
+def main(post):
+    # Read the DC sweep
+    path = post.run_folder() / "thresholds.txt"
+    table = read_table(path, ["vd"])
+    post.progress(f"{len(table)} sweep points from {path}")
+
+    # Find thresholds of both arrays
+    averaged, slopes = slice_thresholds(table, "a")
+    unaveraged, _ = slice_thresholds(table, "u")
+    post.progress("averaged thresholds in mV: "
+                  + " ".join(f"{value * 1e3:.2f}" for value in averaged))
+
+    # Print figures, both extremes of the signed ones
+    figures = threshold_figures(averaged, unaveraged, slopes)
+    post.figure("dnl_lsb", figures["dnl"].max())
+    post.figure("dnl_lsb", figures["dnl"].min())
+    post.figure("inl_lsb", figures["inl"].max())
+    post.figure("inl_lsb", figures["inl"].min())
+    for name in ("sigma_ratio", "avg_sigma_mv", "raw_sigma_mv", "shift1_lsb",
+                 "shift31_lsb", "slope1_ratio", "slope31_ratio"):
+        post.figure(name, figures[name])
+
+
+if __name__ == "__main__":
+    sys.exit(Post("post_thresholds").run(main))

@@ -1,0 +1,194 @@
+Design review
+=============
+
+The plan was reviewed before design, and twice more when the design changed it: once when the encoder registered its thermometer input first, and once when the preamplifier reset, the clock generator and the first comparator were reworked. Each reviewer had only the specification and the plan, and worked concrete cases by hand. The tables below keep every finding, the fix taken or the reason for none, and the bench or test that covers it. Figures are from the schematic unless a row says otherwise, and each names its bench; ``signoff sim signoff/tokavel.toml BENCH --corner CORNER`` reproduces it.
+
+Plan review
+-----------
+
+Before any block was sized, ``sizing/headroom.py`` recomputed the binding stack at ss_cold from the project's own gm/ID tables (``make tables``). It needs 1.069 V of the 1.08 V supply, 11 mV spare against the 50 mV planned: the pair's Vgs is 23 mV and the tail's Vdsat 17 mV above the plan. With the follower at gm/ID 15 the common mode at ss_cold sits 35 mV under the top and 24 mV short at the bottom, which is why the bench input common mode was later lowered to 0.15 V (R2) and the tails moved to gm/ID 18 (R3, F1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Pairs that compare the whole input with the whole reference see 375 mV at slice 31, so the end thresholds are set by tail mismatch.
+     - Blocks threshold and sine rows
+     - Each pair compares one input side with one tap (thp with tap k + 4, thn with tap 36 - k) and handles only its residue.
+     - ``thresholds`` prints ``slope1_ratio`` and ``slope31_ratio``, held to 0.7 to 1.3 by ``threshold_slope_first`` and ``threshold_slope_last`` at every corner. ``make tail-check`` gives the 1 % tail case: slice 31 moves by 0.0004 LSB at tt.
+     - Tail case met at tt, slopes open at ss_cold
+   * - R2
+     - A strong-inversion follower with a 0.25 V input common mode needs 1.18 V at ss_cold.
+     - Blocks sine rows at ss_cold
+     - Follower in moderate inversion, input common mode lowered to 0.15 V by the bench, wide current source.
+     - ``th`` at every corner, row ``th_gain``. The crossing at ss, 1.08 V, 85 C is not run yet.
+     - Open at ss_cold
+   * - R3
+     - A pMOS first comparator with nMOS loads leaves 0.08 V for tail and steering at ss_cold.
+     - Blocks rows at ss_cold
+     - nMOS pairs sharing pMOS diode loads.
+     - ``latch`` prints the swing at c2clk, row ``latch_swing`` (0.3 V). The tt figure is 10 mV, because the latch only reaches 0.1 V about 0.97 ns after c1ltch.
+     - Open
+   * - R4
+     - A pMOS-input StrongARM precharges low, and a NAND latch then reads all ones.
+     - Blocks every sine row
+     - nMOS-input StrongARM that precharges high, with a NAND SR latch.
+     - ``latch`` with the real clock generator, rows ``latch_errors`` and ``latch_equal`` at every corner.
+     - Met at tt
+   * - R5
+     - An open chain with four dummies pulls thresholds 1 and 31 by 0.34 to 0.56 LSB.
+     - Blocks INL and averaging rows
+     - Rings closed with crossed polarity, and averaging resistors raised to 3.2 kohm after 0.58 kohm gave 0.5 LSB of end shift.
+     - ``thresholds`` at nominal matching, row ``threshold_inl_nominal`` (0.1 LSB), with ``shift1_lsb`` and ``shift31_lsb`` printed.
+     - Met at tt (0.06 LSB)
+   * - R6
+     - The first comparator's offset was not budgeted, and its latch rule forces a large averaging resistor.
+     - Costs margin
+     - Input pair of 4 um2, first-comparator resistors of 9.5 kohm.
+     - ``thresholds`` over 20 seeds gives the averaged sigma. The first comparator's own offset and regeneration over 20 seeds are not run yet.
+     - Open
+   * - R7
+     - A bench aligned two periods back reports 2 to 3 LSB of error from a perfect converter.
+     - Breaks ``sine_code_error``
+     - Latency is a parameter of the measurement, 2.5 periods in this design.
+     - pytest ``tests/test_sine.py``: zero errors at the right latency, 2 LSB half a period off.
+     - Met
+   * - R8
+     - A track-and-hold gain of 0.9 moves threshold 30 by 14 mV.
+     - Blocks ``sine_code_error``
+     - Gain of at least 0.97, ladder span set to 0.5 V times the typical gain (0.487 V).
+     - ``th`` at every corner, row ``th_gain``. ``sine_lf`` at tt.
+     - Open at ss_cold (0.96)
+   * - R9
+     - Four 20-minute transients and 60 fine sweeps exceed a 30-minute CI.
+     - Breaks CI time
+     - Thresholds with a 5 mV step and interpolation, and sign-off options that keep a 128-sample run at about 12.5 minutes.
+     - A whole ``signoff run`` with the CPU time of each bench recorded in the README.
+     - Met
+   * - R10
+     - trk and c1ltch from separate trees let a late latch see the new sample.
+     - Blocks overdrive rows
+     - trk and rstb are buffered from c1ltch.
+     - ``overdrive`` prints ``skew_ps`` (125 ps at tt).
+     - Met at tt
+
+Review of the registered encoder input
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - F1
+     - At ss_cold the preamplifier output common mode (0.50 V) is 62 mV too low for slice 31's first pair to stay saturated.
+     - Threatens threshold rows at ss_cold
+     - Tails moved to gm/ID 18 for about 0.1 V more headroom. The output common mode itself is not raised yet.
+     - ``thresholds`` at ss_cold, rows ``threshold_slope_first`` and ``threshold_slope_last``.
+     - Open
+   * - F2
+     - The first comparator's tail is crushed at ss_cold.
+     - Threatens overdrive at ss_cold
+     - Same as F1.
+     - ``overdrive`` and ``latch`` at ss_cold.
+     - Open
+   * - F3
+     - Setup and hold margins taken from a sine run depend on how close a sample falls to a threshold, so they are not a bound.
+     - Costs margin
+     - Rows ``therm_setup`` and ``therm_hold`` hold the measured margins to 0.3 ns and 0.1 ns. The directed bench with slice 16 held at its threshold is not built yet.
+     - ``sine_lf`` at every corner.
+     - Open
+   * - F4
+     - A follower at 0.4 mA slews 0.57 V/ns into 0.7 pF and takes half of the track phase.
+     - Costs SNDR margin
+     - Follower current raised to 0.7 mA with a 0.6 pF hold capacitor.
+     - ``sine_hf`` at tt.
+     - Fixed
+   * - F5
+     - A therm register without reset leaves the first code unknown.
+     - Blocks ``encoder_reset``
+     - Both encoder registers have the asynchronous reset.
+     - ``encoder_reset``.
+     - Already handled
+
+Review of the reset, clock and comparator rework
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - G1
+     - At ss_cold the first comparator's stack (diode load, latch pair, switch, tail) needs 1.31 V, so the latch cannot regenerate.
+     - Blocks overdrive and sine rows at ss_cold
+     - None yet. Longer loads with parallel current sources, as in the preamplifier, are the candidate.
+     - ``overdrive``, ``sine_lf`` and ``latch`` at ss_cold.
+     - Open
+   * - G2
+     - The StrongARM's input common mode at ss_cold (0.33 to 0.46 V) leaves its nMOS pair nearly off.
+     - Blocks overdrive and sine rows at ss_cold
+     - None yet. The fix of G1 raises the first comparator's output level.
+     - ``overdrive`` at ss_cold.
+     - Open
+   * - G3
+     - The 50 mV standing offset at ss_cold and starved end-slice tails turn into threshold error at the ends.
+     - Costs INL and DNL margin at ss_cold
+     - None yet. A ladder midpoint set per corner, or tails sized for the end crossings.
+     - ``thresholds`` at ss_cold, rows ``threshold_inl_nominal`` and ``threshold_slope_first``.
+     - Open
+   * - G4
+     - 3.2 kohm averaging resistors give R1/R0 of 0.34 to 0.64, far from the 0.1 to 0.15 budget.
+     - Uses the sigma-ratio margin
+     - Kept, because 0.58 kohm pulled the end thresholds by 0.5 LSB. The measured mean ratio over 20 seeds at tt is 0.46 on the schematic.
+     - ``thresholds`` over 20 seeds, row ``averaging_ratio``.
+     - Open
+   * - G5
+     - With an active-low reset, a thresholds bench that holds the reset low kills the preamplifier gain.
+     - Breaks threshold rows
+     - The ``thresholds`` and ``th`` benches hold ``rstb`` at vdda.
+     - ``thresholds`` prints the slopes at the crossings.
+     - Already handled
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - C1
+     - A late slice-16 decision that reaches the encoder as a half-settled thermometer code can be registered as code 31 instead of 15 or 16.
+     - Wrong codes about once in 100,000 samples
+     - The encoder registers therm first and encodes in the next period, so a late bit changes one captured thermometer bit. The latency is 2.5 periods.
+     - ``encoder_tb`` and ``encoder_reset`` on the new RTL, ``sine_lf`` and ``sine_hf`` with latency 2.5.
+     - Fixed
+   * - C2
+     - The encoder's slack can pass while therm arrives too late at the slow corner, because neither side holds the interface.
+     - Wrong codes at ss_cold
+     - The interface is now therm arriving at least 0.3 ns before encclk and changing at least 0.1 ns after it, measured on transistors.
+     - ``sine_lf`` at every corner, rows ``therm_setup`` and ``therm_hold``. The flow's input delays follow once the encoder flow is built.
+     - Open until the flow is built

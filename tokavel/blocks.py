@@ -1,0 +1,97 @@
+"""Block bench figures: track-and-hold gain and comparator latching"""
+
+import numpy as np
+
+from .conversion import crossings, logic_edges, transitions, value_at
+from .tables import MeasureError
+
+
+def gain_profile(vd, vout, span):
+    """Small-signal gain dvout/dvd at vd = 0 and its smallest value within |vd| <= span."""
+    vd = np.asarray(vd, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    order = np.argsort(vd)
+    vd, vout = vd[order], vout[order]
+    if vd.size < 5 or np.any(np.diff(vd) <= 0):
+        raise MeasureError("gain sweep needs at least 5 distinct points")
+    if vd[0] > -span or vd[-1] < span:
+        raise MeasureError(f"gain sweep {vd[0]:.3g}..{vd[-1]:.3g} V does not cover +-{span:.3g} V")
+
+    # Differentiate between neighbouring points
+    middle = 0.5 * (vd[1:] + vd[:-1])
+    slope = np.diff(vout) / np.diff(vd)
+    inside = np.abs(middle) <= span
+    return {"mid": float(np.interp(0.0, middle, slope)), "min": float(slope[inside].min())}
+
+
+def _equal_intervals(time, first, second, level):
+    """Longest stretch in which two logic signals sit on the same side of level."""
+    same = (first > level) == (second > level)
+    longest, start = 0.0, None
+    for k in range(time.size):
+        if same[k] and start is None:
+            start = time[k]
+        elif not same[k] and start is not None:
+            longest = max(longest, time[k] - start)
+            start = None
+    if start is not None:
+        longest = max(longest, time[-1] - start)
+    return longest
+
+
+def latch_figures(table, expected_sign, settle=0.1):
+    """First- and second-comparator figures of one slice over several periods.
+
+    expected_sign(t) gives +1 or -1, the sign that the slice must decide for the
+    sample latched at the c1ltch edge at time t.
+    """
+    table.require(["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
+    time = table.scale
+    latches = logic_edges(table, "c1ltch", rising=True)
+    strobes = logic_edges(table, "c2clk", rising=True)
+    if latches.size < 2 or strobes.size < 2:
+        raise MeasureError(f"{table.path}: fewer than two latch or strobe edges")
+    level = 0.5 * table["vdda"]
+    swing = table["c1p"] - table["c1n"]
+
+    # Pair each latch edge with the strobe after it
+    falls = logic_edges(table, "c1ltch", rising=False)
+    swings, regeneration, errors = [], [], 0
+    for start in latches:
+        later = strobes[strobes > start]
+        ends = falls[falls > start]
+        if later.size == 0 or ends.size == 0:
+            continue
+        strobe = later[0]
+        sign = expected_sign(start)
+        held = float(value_at(table, "c1p", [strobe])[0] - value_at(table, "c1n", [strobe])[0])
+        swings.append(held * sign)
+
+        # Time from the latch edge to the settle swing, within the latch phase
+        window = (time >= start) & (time <= ends[0])
+        reached = crossings(time[window], np.abs(swing[window]), settle, rising=True)
+        if reached.size == 0:
+            raise MeasureError(
+                f"{table.path}: the latch at {start * 1e9:.3f} ns never reaches {settle:g} V")
+        regeneration.append(reached[0] - start)
+
+        # Decision, read just before the next latch edge
+        following = latches[latches > start]
+        read = following[0] - 0.05 * (following[0] - start) if following.size else None
+        if read is not None and read <= time[-1]:
+            q = value_at(table, "q", [read])[0] > value_at(table, "vdda", [read])[0] / 2
+            errors += int(q != (sign > 0))
+    if not swings:
+        raise MeasureError(f"{table.path}: no latch edge is followed by a strobe")
+
+    # Check q and qb after the first decision
+    first = strobes[0]
+    after = time >= first + 0.2 * (strobes[1] - strobes[0])
+    equal = _equal_intervals(time[after], table["q"][after], table["qb"][after], level[after])
+    return {
+        "swing_v": float(min(swings)),
+        "regeneration_s": float(max(regeneration)),
+        "errors": errors,
+        "equal_s": float(equal),
+        "decisions": len(swings),
+    }

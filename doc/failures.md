@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry is a failure met while the first cut was designed, with its cause and the fix that is now in the sources.
+
+## Converter operating point did not converge
+The operating point of the whole converter failed in every gmin and source step, and the transient fallback took minutes. The clock source started low, so the track-and-hold was in hold with its hold node floating and the 31 NAND latches were bistable. The clock source in the converter benches now starts high, so the operating point is taken in track with the first comparators latched, and it converges in the first gmin step.
+
+## Converter transient far too slow
+A 10 ns slice of the converter took 2 minutes, so a 128-sample record would have taken over an hour. ngspice lowers trtol to 1 when XSPICE devices are present, and reltol was 1e-4. The sign-off options are now `method=gear klu xtrtol=7` with the default reltol, and a 340 ns record takes about 12.5 minutes on one core.
+
+## Sine amplitude twice full scale
+The first converter run gave 12.9 dB SNDR with codes pinned at 0 and 31. The decks took `amp` as the peak differential amplitude but drove each side with `amp/2` of a value that was already the peak-to-peak figure, so the input was 1.5 V peak-to-peak. `amp` is now the peak differential amplitude (0.378 V at -0.5 dBFS, 0.424 V at +0.5 dBFS).
+
+## End slices pulled outward by the averaging network
+With 0.58 kohm averaging resistors the end thresholds moved out by 0.5 LSB at nominal matching, because the preamplifier pairs are still far from saturation four slices away and the crossed ring cannot stand in for the missing slices. The resistors are now 3.2 kohm, which leaves 0.06 LSB of nominal INL at tt and still gives a mean sigma ratio near 0.46 on the schematic.
+
+## Hold node followed the follower output
+At 190.625 MHz the held value kept moving by 70 mV during hold and the gain read 1.22. The 400 um follower had about 1.4 pF of gate capacitance against a 150 fF hold capacitor, so the follower output, still slewing at 0.4 mA, dragged the hold node through Cgs. The hold capacitor is now 0.6 pF with a 40 um switch, and the follower is 320 um at L 0.3 um with 0.7 mA, which leaves 0.3 mV of residual error after gain and delay.
+
+## First comparator did not regenerate
+In latch mode the two outputs stayed 5 mV apart. The 4 um latch pair had less transconductance than the diode loads. The latch pair is now 16 um at L 0.13 um, and a quarter-size cross-coupled pMOS pair trims the load conductance. A half-size cross-coupled pair held the previous decision through the track phase, so the quarter size is a limit, not a starting point.
+
+## Preamplifier reset too weak
+After a full-scale input the preamplifier outputs decayed with a 0.6 ns time constant during reset and the mid-scale slice repeated the overdriven decision. The 1 um reset switch has about 3 kohm at 0.55 V of gate drive. It is now 10 um.
+
+## Overdrive bench judged samples on the threshold
+The overdrive bench counted idle samples at 0 V as decisions, which are free. The input now rests at full scale outside the test pattern, and the measurement ignores samples within 1 mV of the threshold.
+
+## Device models outside their width range
+A 32 um pMOS drawn as one finger gave a higher Vsg than a 16 um one. The kit's models are valid up to 10 um a finger, so every device now has fingers of 10 um or less.
+
+## Kit selected by the environment
+ngspice runs by hand loaded no PSP model and failed with "Unknown model type psp103va", because the shell's PDK variable names another kit and the kit's start-up file builds its model paths from it. Every script now sets `PDK=ihp-sg13g2` for its ngspice runs.
+
+## Missing co-simulation image passes quietly
+When the Icarus image named in d_cosim is missing, ngspice prints "Unable to open input file" and runs on with every code bit at 0. The sign-off tool treats that message as an error, and `make encoder` builds the image before any bench runs.
+
+## Unknown values hidden in the encoder
+With `if (hot[k]) gray |= ...` an unknown one-hot bit took the false branch in simulation, so the reset test counted no unknown output even with the input register's reset removed. The OR plane now masks with `{5{hot[k]}} & ...`, so unknowns reach the output and the reset test catches a missing reset.
