@@ -20,7 +20,7 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. None is from an extracted layout yet, and none from the model, which is not built yet. The transistor figures come from one whole `signoff run signoff/tokavel.toml` on this source, except the threshold rows, which come from `signoff sim signoff/tokavel.toml thresholds` after its DC sweeps were moved to the Sparse solver.
+Every figure below is from the schematic, with estimated wire loads. None is from an extracted layout yet, and none from the model, which is not built yet. Every figure comes from one whole `bash .ci/run` on a clean clone of this source, that is one `signoff run signoff/tokavel.toml`.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
@@ -46,7 +46,9 @@ At ss_cold the 190.625 MHz row is not required, and the 9.375 MHz record gives 2
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there.
+The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there.
+
+The converter has no feedback amplifier and no self-biased block, so it has no stability or start-up row. ngspice's devices are silent in transient, so the sine benches carry no device noise. No noise estimate from `.noise` has been run yet, and that item stands in `signoff/pending`.
 
 ## Running
 
@@ -70,17 +72,17 @@ The bench drives the input at a common mode of 0.15 V through 50 ohm per side, a
 
 ## CPU time
 
-Each ngspice run takes one core. The times are wall-clock times of single runs while eight ran side by side on an 8-core machine, from the whole `signoff run`.
+Each ngspice run takes one core. The times are wall-clock times of single runs while up to eight ran side by side on an 8-core machine, in the CI run named above.
 
 | Bench | Time a run | Runs in `signoff run` |
 |---|---|---|
-| `sine_hf`, 128 samples at tt | 12.1 min | 1 |
-| `sine_lf`, 128 samples | 11.6 to 13.0 min | 3 |
-| `overdrive`, 40 periods | 6.8 to 7.3 min | 6 |
-| `thresholds`, DC sweep of both arrays | 36 to 50 s | 63 |
-| `th` and `latch` | 6 to 8 s | 6 |
+| `sine_hf`, 128 samples at tt | 14.0 min | 1 |
+| `sine_lf`, 128 samples | 13.7 to 15.3 min | 3 |
+| `overdrive`, 40 periods | 6.6 to 8.1 min | 6 |
+| `thresholds`, DC sweep of both arrays | 20 to 44 s | 63 |
+| `th` and `latch` | 2 to 6 s | 6 |
 
-A 128-sample transient takes about 12.5 minutes on one core, within the 20 minutes planned. The whole `signoff run` took 24.8 minutes on 8 cores (140 CPU minutes). The thresholds sweep takes about 40 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+A 128-sample transient takes about 14 minutes on one core while the other cores are busy (12.5 minutes with fewer runs beside it), within the 20 minutes planned. The whole `bash .ci/run` took 25.9 minutes on 8 cores (135 CPU minutes), nearly all of it in `signoff run`. The thresholds sweep takes 20 to 44 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 

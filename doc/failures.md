@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was designed, with its cause and
 The operating point of the whole converter failed in every gmin and source step, and the transient fallback took minutes. The clock source started low, so the track-and-hold was in hold with its hold node floating and the 31 NAND latches were bistable. The clock source in the converter benches now starts high, so the operating point is taken in track with the first comparators latched, and it converges in the first gmin step.
 
 ## Converter transient far too slow
-A 10 ns slice of the converter took 2 minutes, so a 128-sample record would have taken over an hour. ngspice lowers trtol to 1 when XSPICE devices are present, and reltol was 1e-4. The sign-off options are now `method=gear klu xtrtol=7` with the default reltol, and a 340 ns record takes about 12.5 minutes on one core.
+A 10 ns slice of the converter took 2 minutes, so a 128-sample record would have taken over an hour. ngspice lowers trtol to 1 when XSPICE devices are present, and reltol was 1e-4. The sign-off options are now `method=gear klu xtrtol=7` with the default reltol, and a 340 ns record takes 12.5 to 15 minutes on one core.
 
 ## Sine amplitude twice full scale
 The first converter run gave 12.9 dB SNDR with codes pinned at 0 and 31. The decks took `amp` as the peak differential amplitude but drove each side with `amp/2` of a value that was already the peak-to-peak figure, so the input was 1.5 V peak-to-peak. `amp` is now the peak differential amplitude (0.378 V at -0.5 dBFS, 0.424 V at +0.5 dBFS).
@@ -37,3 +37,6 @@ When the Icarus image named in d_cosim is missing, ngspice prints "Unable to ope
 
 ## Unknown values hidden in the encoder
 With `if (hot[k]) gray |= ...` an unknown one-hot bit took the false branch in simulation, so the reset test counted no unknown output even with the input register's reset removed. The OR plane now masks with `{5{hot[k]}} & ...`, so unknowns reach the output and the reset test catches a missing reset.
+
+## Mismatch samples lost their operating point under KLU
+Two of the 60 mismatch runs of the thresholds sweep stopped with "timestep too small" in the operating point when the sign-off options selected KLU. The same decks converge with Sparse, so the DC benches (`thresholds` and `th`) select Sparse in their own options.
