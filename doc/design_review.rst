@@ -69,15 +69,15 @@ Before any block was sized, ``sizing/headroom.py`` recomputed the binding stack 
    * - R9
      - Four 20-minute transients and 60 fine sweeps exceed a 30-minute CI.
      - Breaks CI time
-     - Thresholds with a 5 mV step and interpolation, and sign-off options that keep a 128-sample run at about 12.5 minutes.
-     - A whole ``signoff run`` with the CPU time of each bench recorded in the README.
+     - Thresholds with a 5 mV step and interpolation, and sign-off options that keep a 128-sample run at 12.5 to 15 minutes.
+     - A whole ``bash .ci/run`` with the time of each bench recorded in the README: 25.9 minutes on 8 cores.
      - Met
    * - R10
      - trk and c1ltch from separate trees let a late latch see the new sample.
      - Blocks overdrive rows
      - trk and rstb are buffered from c1ltch.
-     - ``overdrive`` prints ``skew_ps`` (125 ps at tt).
-     - Met at tt
+     - ``overdrive`` prints ``skew_ps``: 125 ps at tt, 206 ps at ss_cold, 86 ps at ff_hot, with no wrong decision at 400 MS/s.
+     - Met
 
 Review of the registered encoder input
 --------------------------------------
