@@ -157,9 +157,9 @@ Review of the reset, clock and comparator rework
    * - G4
      - 3.2 kohm averaging resistors give R1/R0 of 0.34 to 0.64, far from the 0.1 to 0.15 budget.
      - Uses the sigma-ratio margin
-     - Kept, because 0.58 kohm pulled the end thresholds by 0.5 LSB. The measured mean ratio over 20 seeds at tt is 0.46 on the schematic.
+     - Kept, because 0.58 kohm pulled the end thresholds by 0.5 LSB. The mean ratio over 20 seeds in the CI run is 0.38 at tt, 0.43 at ss_cold and 0.55 at ff_hot, on the schematic.
      - ``thresholds`` over 20 seeds, row ``averaging_ratio``.
-     - Open
+     - Open at ff_hot
    * - G5
      - With an active-low reset, a thresholds bench that holds the reset low kills the preamplifier gain.
      - Breaks threshold rows

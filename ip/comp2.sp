@@ -7,9 +7,9 @@ xi1 x inp tl vss sg13_lv_nmos w=2u l=0.13u                ; the first comparator
 xi2 y inn tl vss sg13_lv_nmos w=2u l=0.13u
 
 * cross-coupled inverters
-xn1 on op x vss sg13_lv_nmos w=1u l=0.13u
+xn1 on op x vss sg13_lv_nmos w=1u l=0.13u                ; half the pair, enough to regenerate once x and y part
 xn2 op on y vss sg13_lv_nmos w=1u l=0.13u
-xp1 on op vdda vdda sg13_lv_pmos w=1u l=0.13u
+xp1 on op vdda vdda sg13_lv_pmos w=1u l=0.13u            ; restores the high side to vdda after the decision
 xp2 op on vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * precharge high
@@ -20,10 +20,10 @@ xr4 y clk vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * NAND SR latch
 xq1 q on vdda vdda sg13_lv_pmos w=1u l=0.13u              ; q rises when on falls, that is when inp is higher
-xq2 q qb vdda vdda sg13_lv_pmos w=1u l=0.13u
-xq3 q on qm vss sg13_lv_nmos w=1u l=0.13u
+xq2 q qb vdda vdda sg13_lv_pmos w=1u l=0.13u              ; minimum-size NAND, the load is one register input
+xq3 q on qm vss sg13_lv_nmos w=1u l=0.13u                 ; series pair of the same size, the latch only holds
 xq4 qm qb vss vss sg13_lv_nmos w=1u l=0.13u
-xb1 qb op vdda vdda sg13_lv_pmos w=1u l=0.13u
+xb1 qb op vdda vdda sg13_lv_pmos w=1u l=0.13u             ; mirror of xq1 so both StrongARM outputs see one load
 xb2 qb q vdda vdda sg13_lv_pmos w=1u l=0.13u
 xb3 qb op bm vss sg13_lv_nmos w=1u l=0.13u
 xb4 bm q vss vss sg13_lv_nmos w=1u l=0.13u

@@ -13,7 +13,7 @@ USED = range(1, 32)
 TAPS = range(1, 40)
 
 # averaging resistors (rppd)
-PREAMP_R1 = "w=1u l=12u"  # 3.2 kohm, near the 4 kohm of a slice output, for a mean sigma ratio near 0.46
+PREAMP_R1 = "w=1u l=12u"  # 3.2 kohm, near the 4 kohm of a slice output; 0.58 kohm pulled the end thresholds by 0.5 LSB
 COMP1_R1 = "w=0.5u l=18u"  # 9.5 kohm, weak enough that the latch still beats both neighbours
 
 # estimated wire loads
@@ -48,23 +48,23 @@ def ladder():
     nodes = ["vrb", *taps, "vrt"]
     out = header("Reference ladder")
     out += wrap([".subckt ladder", "vrt", "vrb", *taps, "vss"])
-    out += ["", "* 40 segments, 25 ohm each at typical"]
+    out += ["", "* 40 segments, 25 ohm each at typical (8 um by 0.5 um rppd), 12.5 mV a tap at 0.5 V span"]
     out += [f"xr{k + 1} {nodes[k + 1]} {nodes[k]} vss rppd w=8u l=0.5u" for k in range(40)]
-    out += ["", "* tap wires, estimated"]
+    out += ["", "* tap wires, estimated (10 fF a tap)"]
     out += [f"cw{k} tap{k} vss {TAP_WIRE}" for k in TAPS]
     return out + [".ends ladder"]
 
 
-def ring(prefix, resistor, outputs):
+def ring(prefix, resistor, outputs, reason):
     """Averaging resistors between neighbours, and the crossed closing resistor."""
-    out = ["", f"* averaging network, {prefix}"]
+    out = ["", f"* averaging network, {prefix}", f"* {reason}"]
     for side in "pn":
         for k in range(FIRST, LAST):
             out.append(f"xr{side}{tag(k)} {outputs}{side}_{tag(k)} {outputs}{side}_{tag(k + 1)} vss rppd {resistor}")
     out += ["", "* ring closed with crossed polarity"]
     out.append(f"xrxp {outputs}p_{tag(LAST)} {outputs}n_{tag(FIRST)} vss rppd {resistor}")
     out.append(f"xrxn {outputs}n_{tag(LAST)} {outputs}p_{tag(FIRST)} vss rppd {resistor}")
-    out += ["", "* averaging and ring wires, estimated"]
+    out += ["", "* averaging and ring wires, estimated (4 fF a node, 40 fF for the closing wire)"]
     for side in "pn":
         out += [f"cw{side}{tag(k)} {outputs}{side}_{tag(k)} vss {AVERAGING_WIRE}" for k in SLICES]
     out += [f"cxp {outputs}p_{tag(LAST)} vss {RING_WIRE}", f"cxn {outputs}n_{tag(LAST)} vss {RING_WIRE}"]
@@ -79,7 +79,8 @@ def preamp_array():
     out += ["", "* slices; each pair sees its own tap, so it only handles the residue"]
     for k in SLICES:
         out.append(f"xs{tag(k)} thp thn tap{k + 4} tap{36 - k} prep_{tag(k)} pren_{tag(k)} rstb vbn vbp vdda vss preamp")
-    out += ring("preamplifier outputs", PREAMP_R1, "pre")
+    out += ring("preamplifier outputs", PREAMP_R1, "pre",
+                "3.2 kohm against about 4 kohm of slice output, so offsets spread over several neighbours")
     return out + [".ends preamp_array"]
 
 
@@ -91,7 +92,8 @@ def comp1_array():
     out += [""]
     for k in SLICES:
         out.append(f"xs{tag(k)} prep_{tag(k)} pren_{tag(k)} c1p_{tag(k)} c1n_{tag(k)} trk ltch vbn vdda vss comp1")
-    out += ring("first-comparator outputs", COMP1_R1, "c1")
+    out += ring("first-comparator outputs", COMP1_R1, "c1",
+                "9.5 kohm, weak enough that each latch still beats its load and both neighbours")
     return out + [".ends comp1_array"]
 
 
@@ -103,7 +105,7 @@ def comp2_array():
     out += [""]
     for k in USED:
         out.append(f"xs{k} c1p_{k} c1n_{k} therm{k - 1} qb{k} clk vdda vss comp2")
-    out += ["", "* encoder input wires, estimated"]
+    out += ["", "* encoder input wires, estimated (3 fF a bit)"]
     out += [f"cw{k} therm{k - 1} vss {THERM_WIRE}" for k in USED]
     return out + [".ends comp2_array"]
 
@@ -128,7 +130,7 @@ def tokavel():
     out += wrap(["xpre", "thp", "thn", *taps, *pre, "rstb", "vbn", "vbp", "vdda", "vss", "preamp_array"])
     out += wrap(["xc1", *pre, *c1, "c1trk", "c1ltch", "vbn", "vdda", "vss", "comp1_array"])
     out += wrap(["xc2", *c1_used, *therm, "c2clk", "vdda", "vss", "comp2_array"])
-    out += ["", "* held-signal bus and clock wires, estimated"]
+    out += ["", "* held-signal bus and clock wires, estimated (120 fF a side, 60 fF a clock net)"]
     out += [f"cwthp thp vss {BUS_WIRE}", f"cwthn thn vss {BUS_WIRE}"]
     out += [f"cw{net} {net} vss {CLOCK_WIRE}" for net in ("trk", "trkb", "rstb", "c1trk", "c1ltch", "c2clk")]
     return out + [".ends tokavel"]
