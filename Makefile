@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/tokavel.toml
 CORNER ?= tt
 
-.PHONY: all netlists encoder tables test signoff main tail-check encoder-synth clean
+.PHONY: all netlists encoder tables test signoff main sine-corners tail-check encoder-synth clean
 
 all: netlists encoder
 
@@ -13,11 +13,9 @@ all: netlists encoder
 netlists:
 	$(PYTHON) ip/generate.py
 
-# Compile the encoder image for d_cosim
-encoder: build/encoder/encoder
-
-build/encoder/encoder: rtl/encoder.sv
-	bash scripts/encoder_check.sh cosim
+# Write the encoder's XSPICE gates for the converter benches from the RTL
+encoder:
+	$(PYTHON) scripts/encoder_xspice.py
 
 # Build gm/ID, delay and headroom tables from ngspice sweeps
 tables:
@@ -37,6 +35,16 @@ signoff: all
 main: all
 	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $(CORNER)
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/tokavel.sim.sine_hf/spec/sine_hf/$(CORNER) build/spectrum_$(CORNER).png
+
+# Convert the 190.625 MHz sine at the slow and fast corners, one run each
+SINE_CORNERS = ss_cold ff_hot
+SINE_RUNS = $(SINE_CORNERS:%=sine-hf-%)
+.PHONY: $(SINE_RUNS)
+
+sine-corners: $(SINE_RUNS)
+
+$(SINE_RUNS): sine-hf-%: all
+	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $* --out build/sine_corners/$*
 
 # Move slice 31's threshold by 1 % more tail current
 tail-check:

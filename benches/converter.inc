@@ -10,19 +10,16 @@
 .include ../ip/comp2_array.sp
 .include ../ip/clkgen.sp
 .include ../ip/tokavel.sp
-.include encoder_cosim.inc
+.include encoder_xspice.inc
 
-.param vcm=0.15 vmid=0.647 vspan=0.487 fclk=4e8
+.param vcm=0.20 vspan=0.487 rref=2 fclk=4e8
 
 * supplies and references
 vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
 ibias bsup ibias 100u
-vrt rtsrc 0 {vmid + vspan/2}
-rrt rtsrc vrt 10
-vrb rbsrc 0 {vmid - vspan/2}
-rrb rbsrc vrb 10
+.include reference.inc
 
 * clock through 50 ohm, 50 ps edges, starting high so that the operating point is taken in track
 vclk clksrc 0 pulse({vdd} 0 {0.5/fclk} 50p 50p {0.5/fclk - 50p} {1/fclk})
@@ -43,7 +40,7 @@ xdut vinp vinn vrt vrb clk ibias therm0 therm1 therm2 therm3 therm4 therm5 therm
 xenc encclk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10
 + therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21
 + therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 code0 code1 code2
-+ code3 code4 vdda vss encoder_cosim params: vddd={vdd}
++ code3 code4 vdda vss encoder_xspice params: vddd={vdd}
 
 * encoder clock input, estimated
 cwenc encclk vss 10f

@@ -5,7 +5,7 @@
 .include ../ip/preamp.sp
 .include ../ip/preamp_array.sp
 
-.param vcm=0.15 vmid=0.647 vspan=0.487
+.param vcm=0.20 vspan=0.487 rref=2
 
 * KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
 .option sparse reltol=1e-4
@@ -15,10 +15,7 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
 ibias bsup ibias 100u
-vrt rtsrc 0 {vmid + vspan/2}
-rrt rtsrc vrt 10
-vrb rbsrc 0 {vmid - vspan/2}
-rrb rbsrc vrb 10
+.include reference.inc
 
 * differential input through 50 ohm
 vd vd 0 0
@@ -34,7 +31,7 @@ vtrkb trkb 0 0
 vrstb rstb 0 {vdd}
 
 * track-and-hold loaded by the preamplifier array
-xbias ibias vbn vbp vdda vss bias
+xbias ibias tap20 vbn vbp vbpre vbpc vdda vss bias
 xthp vinp thp trk trkb vbp vdda vss th
 xthn vinn thn trk trkb vbp vdda vss th
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -49,7 +46,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + pren_17 prep_18 pren_18 prep_19 pren_19 prep_20 pren_20 prep_21 pren_21 prep_22 pren_22
 + prep_23 pren_23 prep_24 pren_24 prep_25 pren_25 prep_26 pren_26 prep_27 pren_27 prep_28
 + pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31 prep_32 pren_32 prep_33 pren_33
-+ prep_34 pren_34 prep_35 pren_35 rstb vbn vbp vdda vss preamp_array
++ prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss preamp_array
 
 * held-signal bus, estimated
 cwthp thp vss 120f

@@ -7,7 +7,7 @@
 .include ../ip/comp1.sp
 .include ../ip/comp1_array.sp
 
-.param vcm=0.15 vmid=0.647 vspan=0.487
+.param vcm=0.20 vspan=0.487 rref=2
 * KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
 .option sparse reltol=1e-4
 
@@ -16,10 +16,7 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
 ibias bsup ibias 100u
-vrt rtsrc 0 {vmid + vspan/2}
-rrt rtsrc vrt 10
-vrb rbsrc 0 {vmid - vspan/2}
-rrb rbsrc vrb 10
+.include reference.inc
 
 * differential input through 50 ohm
 vd vd 0 0
@@ -37,7 +34,7 @@ vc1trk c1trk 0 {vdd}
 vc1ltch c1ltch 0 0
 
 * converter front end
-xbias ibias vbn vbp vdda vss bias
+xbias ibias tap20 vbn vbp vbpre vbpc vdda vss bias
 xthp vinp thp trk trkb vbp vdda vss th
 xthn vinn thn trk trkb vbp vdda vss th
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -52,7 +49,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + prep_15 pren_15 prep_16 pren_16 prep_17 pren_17 prep_18 pren_18 prep_19 pren_19 prep_20 pren_20
 + prep_21 pren_21 prep_22 pren_22 prep_23 pren_23 prep_24 pren_24 prep_25 pren_25 prep_26 pren_26
 + prep_27 pren_27 prep_28 pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31 prep_32 pren_32
-+ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb vbn vbp vdda vss preamp_array
++ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss preamp_array
 xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 prep_2 pren_2
 + prep_3 pren_3 prep_4 pren_4 prep_5 pren_5 prep_6 pren_6 prep_7 pren_7 prep_8 pren_8
 + prep_9 pren_9 prep_10 pren_10 prep_11 pren_11 prep_12 pren_12 prep_13 pren_13 prep_14 pren_14
@@ -66,7 +63,7 @@ xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 
 + c1p_15 c1n_15 c1p_16 c1n_16 c1p_17 c1n_17 c1p_18 c1n_18 c1p_19 c1n_19 c1p_20 c1n_20
 + c1p_21 c1n_21 c1p_22 c1n_22 c1p_23 c1n_23 c1p_24 c1n_24 c1p_25 c1n_25 c1p_26 c1n_26
 + c1p_27 c1n_27 c1p_28 c1n_28 c1p_29 c1n_29 c1p_30 c1n_30 c1p_31 c1n_31 c1p_32 c1n_32
-+ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch vbn vdda vss comp1_array
++ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch vbn vbpc vdda vss comp1_array
 
 * unaveraged reference slices on the same ladder
 .include reference_array.inc

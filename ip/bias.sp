@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias ibias vbn vbp vdda vss
+.subckt bias ibias vmid vbn vbp vbpre vbpc vdda vss
 
 * input diode
 xin ibias ibias vss vss sg13_lv_nmos w=12u l=1u ng=2      ; 100 uA from the bench, gm/ID 8 at L 1 (tables)
@@ -12,7 +12,16 @@ xdp vbp vbp vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10    ; 1 uA/um, gm/ID 15, V
 xmn vbn vbp vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10    ; 100 uA, same density as xdp
 xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 2 uA/um, gm/ID 18, so every tail needs only about 0.12 V
 
-* rail decoupling
-xcn vbn vss cap_cmim w=20u l=20u                          ; 0.6 pF holds vbn against the comparators' tail kicks
-xcp vdda vbp cap_cmim w=20u l=20u                         ; 0.6 pF, vbp follows vdda
+* preamplifier half-slice replica
+* Its load is the slice's diode and current source, both wired as diodes, so vbpre puts a slice
+* output at this level at balance and the diode's share is the width ratio at every corner.
+xrt rs vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8         ; the slice's tail, 80 uA
+xrp1 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u           ; two pair devices at the ladder midpoint, 40 uA each as at balance
+xrp2 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u
+xrd vbpre vbpre vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2  ; the slice's diode load
+xrc vbpre vbpre vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15 ; the slice's current source
+
+* first-comparator current-source bias
+xmc vbpc ibias vss vss sg13_lv_nmos w=12u l=1u ng=2       ; 100 uA
+xdc vbpc vbpc vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10
 .ends bias

@@ -9,14 +9,13 @@ bench="${1:-}"
 case "$bench" in
     tb)     source="$root/tb/encoder_tb.sv";    figures="failures vectors" ;;
     reset)  source="$root/tb/encoder_reset.sv"; figures="unknown_outputs" ;;
-    cosim)  source="" ;;
     *)
-        echo "usage: encoder_check.sh tb|reset|cosim" >&2
+        echo "usage: encoder_check.sh tb|reset" >&2
         exit 2
         ;;
 esac
 
-for tool in iverilog vvp; do
+for tool in iverilog vvp yosys "${PYTHON:-python3}"; do
     if ! command -v "$tool" >/dev/null; then
         echo "encoder_check: $tool not found" >&2
         exit 1
@@ -40,16 +39,16 @@ compile() {
     mv -f "$scratch" "$output"
 }
 
-# Build the d_cosim image only
-if [ "$bench" = cosim ]; then
-    echo "encoder_check: compiling $build/encoder"
-    compile "$build/encoder" "$root/rtl/encoder.sv"
-    exit 0
+# Synthesise the gate netlist of the converter benches
+gates="$build/encoder_gates_$bench.v"
+if ! "${PYTHON:-python3}" "$root/scripts/encoder_xspice.py" --verilog "$gates"; then
+    echo "encoder_check: synthesis failed" >&2
+    exit 1
 fi
 
 image="$build/encoder_$bench"
 echo "encoder_check: compiling $image"
-compile "$image" "$root/rtl/encoder.sv" "$source"
+compile "$image" "$root/rtl/encoder.sv" "$gates" "$source"
 
 echo "encoder_check: running $bench"
 log="$(mktemp)"

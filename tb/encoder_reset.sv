@@ -11,13 +11,25 @@ module encoder_reset;
     logic        rst_n = 1'b1;
     logic [30:0] therm = 'x;
     logic [4:0]  code;
+    logic [4:0]  gate_code;
 
     int unknown_outputs = 0;
     bit sampling = 1'b0;
 
     encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
+    encoder_gates gates (.clk(clk), .rst_n(rst_n), .therm(therm), .code(gate_code));
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Count unknown code bits of the RTL and of the gate netlist
+    function automatic void count_unknown();
+        for (int b = 0; b < 5; b++) begin
+            if ($isunknown(code[b]))
+                unknown_outputs++;
+            if ($isunknown(gate_code[b]))
+                unknown_outputs++;
+        end
+    endfunction
 
     // Sample code at each rising edge, before that edge updates it
     // Reading before the update is what exposes a missing output-register
@@ -25,10 +37,7 @@ module encoder_reset;
     // load a known 0 and hide it.
     always @(posedge clk) begin
         if (sampling) begin
-            for (int b = 0; b < 5; b++) begin
-                if ($isunknown(code[b]))
-                    unknown_outputs++;
-            end
+            count_unknown();
         end
     end
 
@@ -50,10 +59,7 @@ module encoder_reset;
 
         // Take the last sample after the final edge has settled
         #(PERIOD / 4);
-        for (int b = 0; b < 5; b++) begin
-            if ($isunknown(code[b]))
-                unknown_outputs++;
-        end
+        count_unknown();
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

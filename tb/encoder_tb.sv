@@ -14,14 +14,20 @@ module encoder_tb;
     logic        rst_n = 1'b0;
     logic [30:0] therm = '0;
     logic [4:0]  code;
+    logic [4:0]  gate_code;
 
     logic [30:0] stimulus [$];
     logic [4:0]  expected [$];
     int          failures = 0;
+    int          rtl_failures = 0;
+    int          gate_failures = 0;
     int          vectors = 0;
     int          seed = SEED;
 
     encoder dut (.clk(clk), .rst_n(rst_n), .therm(therm), .code(code));
+
+    // Run the Yosys gate netlist of the converter benches beside the RTL
+    encoder_gates gates (.clk(clk), .rst_n(rst_n), .therm(therm), .code(gate_code));
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -125,10 +131,18 @@ module encoder_tb;
                 wanted = expected[i - LATENCY];
                 vectors++;
                 if (code !== wanted) begin
+                    rtl_failures++;
                     failures++;
                     if (failures <= MAX_REPORTS)
-                        $display("mismatch: vector %0d therm %b gave %b, expected %b",
+                        $display("mismatch: rtl vector %0d therm %b gave %b, expected %b",
                                  i - LATENCY, applied, code, wanted);
+                end
+                if (gate_code !== wanted) begin
+                    gate_failures++;
+                    failures++;
+                    if (failures <= MAX_REPORTS)
+                        $display("mismatch: gates vector %0d therm %b gave %b, expected %b",
+                                 i - LATENCY, applied, gate_code, wanted);
                 end
             end
             if (i < stimulus.size()) begin
@@ -140,6 +154,7 @@ module encoder_tb;
             @(negedge clk);
         end
 
+        $display("mismatches: rtl %0d, gates %0d", rtl_failures, gate_failures);
         $display("failures = %0d", failures);
         $display("vectors = %0d", vectors);
         $finish;
