@@ -46,6 +46,16 @@ sine-corners: $(SINE_RUNS)
 $(SINE_RUNS): sine-hf-%: all
 	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $* --out build/sine_corners/$*
 
+# Draw the preamplifier array, kit PCells included
+.PHONY: layout png
+layout:
+	$(PYTHON) layout/preamp_array.py build/layout/preamp_array.gds
+
+# Picture of the array's left end for the documents
+png: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/preamp_array.gds \
+		-rd png=doc/preamp_array_layout.png -rd window=-30,-2,80,82 -rd width=1100
+
 # Move slice 31's threshold by 1 % more tail current
 tail-check:
 	$(PYTHON) scripts/tail_sensitivity.py $(CORNER)

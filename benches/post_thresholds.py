@@ -28,7 +28,7 @@ def main(post):
     post.figure("inl_lsb", figures["inl"].max())
     post.figure("inl_lsb", figures["inl"].min())
     for name in ("sigma_ratio", "avg_sigma_mv", "raw_sigma_mv", "shift1_lsb",
-                 "shift31_lsb", "slope1_ratio", "slope31_ratio"):
+                 "shift31_lsb", "slope1_ratio", "slope31_ratio", "step_mv", "gain_error_pct"):
         post.figure(name, figures[name])
 
 

@@ -7,7 +7,7 @@
 .include ../ip/comp1.sp
 .include ../ip/comp1_array.sp
 
-.param vcm=0.20 vspan=0.487 rref=2
+.param vcm=0.21 vspan=0.487 rref=2
 * KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
 .option sparse reltol=1e-4
 

@@ -13,7 +13,7 @@ USED = range(1, 32)
 TAPS = range(1, 40)
 
 # averaging resistors (rppd)
-PREAMP_R1 = "w=1u l=18u"  # 4.8 kohm against about 5 kohm of slice output
+PREAMP_R1 = "w=1u l=18u"  # 4.8 kohm against about 5 kohm of slice output; 3.2 kohm gave a worse sigma ratio and 0.11 LSB of nominal INL
 COMP1_R1 = "w=0.5u l=18u"  # 9.5 kohm, weak enough that the latch still beats both neighbours
 
 # estimated wire loads
@@ -83,7 +83,7 @@ def preamp_array():
         out.append(f"xs{tag(k)} thp thn tap{k + 4} tap{36 - k} prep_{tag(k)} pren_{tag(k)} rstb vbn vbp vdda vss preamp")
     # Drawn, so its wire loads come from the extracted layout
     out += ring("preamplifier outputs", PREAMP_R1, "pre",
-                "3.2 kohm against about 4 kohm of slice output, so offsets spread over several neighbours",
+                "4.8 kohm against about 5 kohm of slice output, so offsets spread over a few neighbours",
                 wires=False)
     return out + [".ends preamp_array"]
 

@@ -11,6 +11,6 @@ xdm hold trkb hold vss sg13_lv_nmos w=20u l=0.13u ng=8     ; takes half the swit
 xch hold vss cap_cmim w=20u l=20u                          ; 0.6 pF, four times the follower's gate load, 0.12 mV kT/C
 
 * pMOS follower, bulk on source
-xfo vss hold vout vout sg13_lv_pmos w=320u l=0.3u ng=32    ; 2.2 uA/um, gm/ID 13, Vsg 0.49 V tt and 0.55 V ss_cold (tables)
-xcs vout vbp vdda vdda sg13_lv_pmos w=700u l=0.5u ng=70    ; 0.7 mA, seven times the bias diode, slews 0.7 V/ns into 1 pF
+xfo vss hold vout vout sg13_lv_pmos w=320u l=0.3u ng=32    ; 1.6 uA/um at 0.5 mA, gm/ID 14, Vsg 0.47 V tt and 0.52 V ss_cold (th bench)
+xcs vout vbp vdda vdda sg13_lv_pmos w=700u l=0.5u ng=70    ; 0.5 mA, five times the bias diode at 0.71 uA/um, slews 0.7 V/ns into 0.7 pF
 .ends th

@@ -4,7 +4,6 @@
 import json
 import os
 import re
-import statistics
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -124,8 +123,11 @@ def read_slice(path):
             values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if len(nets) != 5 or "mos" not in nets[4]:
                 raise ValueError(f"{path}: '{words[0]}' is not a four-terminal MOS")
-            devices[words[0].lower()] = Device(words[0].lower(), nets[0], nets[1], nets[2], nets[4], si(values["w"]),
-                                               si(values["l"]), int(values.get("ng", "1")))
+            device = Device(words[0].lower(), nets[0], nets[1], nets[2], nets[4], si(values["w"]), si(values["l"]),
+                            int(values.get("ng", "1")))
+            if abs(device.finger * device.ng / (device.w * 1e6) - 1) > 0.002:
+                raise ValueError(f"{device.name}: w/ng is not on the {GRID} um grid")
+            devices[device.name] = device
     if not devices:
         raise ValueError(f"{path}: no preamp subcircuit")
     return devices
@@ -152,12 +154,12 @@ def fingers(devices, alternate):
             raise ValueError(f"{x.name} and {y.name} must share exactly one diffusion net")
         common = shared.pop()
         if count % 2 == 0 and not alternate:
-            # Two-finger units between common diffusions, mirrored for a common centroid
+            # Order two-finger units between common diffusions, mirrored for a common centroid
             half = [x if k % 2 == 0 else y for k in range(count // 2)]
             back = half[::-1] if len(half) % 2 == 0 else [y if one is x else x for one in half[::-1]]
             gates, start = [one for one in half + back for _ in (0, 1)], common
         else:
-            # Drain-ended ABBA order, the only one with odd finger counts and the one for pairs
+            # Alternate fingers ABBA, drain-ended; pairs use it at any count
             gates, start = [(x, y, y, x)[k % 4] for k in range(2 * count)], x.other(common)
     diffusions = [start]
     for gate in gates:
@@ -191,22 +193,22 @@ class Row:
             for gate in gates:
                 if gate is not None and gate.gate not in self.gate_nets:
                     self.gate_nets.append(gate.gate)
+        # Give short fingers a track zone below the Activ, reached by longer columns
+        self.shortest = min(island[0].finger for island in self.islands)
         needed = (len(self.diffusion_nets) - 1) * TRACK_PITCH + TRACK + 0.6
-        if needed > self.height:
-            raise ValueError(f"fingers of {self.height} um hold no {len(self.diffusion_nets)} diffusion tracks")
-        self.supplies = {net for _, diffusions, _, _ in self.islands for net in diffusions if net in SUPPLIES}
+        self.zone = snap(max(0.0, needed - self.shortest))
         self.top = self.height + 0.9 + TRACK_PITCH * (len(self.gate_nets) - 1) + TRACK / 2
-        self.bottom = -0.45
+        self.bottom = -0.45 - self.zone
 
     def diffusion_track(self, net):
         index = self.diffusion_nets.index(net)
-        return self.height / 2 + (index - (len(self.diffusion_nets) - 1) / 2) * TRACK_PITCH
+        return (self.shortest - self.zone) / 2 + (index - (len(self.diffusion_nets) - 1) / 2) * TRACK_PITCH
 
     def gate_track(self, net):
         return self.height + 0.9 + TRACK_PITCH * self.gate_nets.index(net)
 
     def draw(self, cell, x0, y0, tie_top, spines, pitch_cell):
-        """Draw at (x0, y0); returns {net: [(y, x-range)]} of the local tracks drawn."""
+        """Draw at (x0, y0) and return the track levels of each net."""
         connections = {}
         x = x0
         for device, diffusions, gates, pitch in self.islands:
@@ -214,15 +216,16 @@ class Row:
             columns = [x + EDGE + k * pitch for k in range(len(diffusions))]
             rect(cell, ACTIV, x, y0, columns[-1] + EDGE, y0 + width)
             if self.kind == "p":
-                rect(cell, PSD, x - 0.18, y0 - 0.55, columns[-1] + EDGE + 0.18, y0 + width + 0.55)
+                rect(cell, PSD, x - 0.18, y0 - self.zone - 0.55, columns[-1] + EDGE + 0.18, y0 + width + 0.55)
 
-            # Diffusion columns and their contacts
+            # Draw diffusion columns and their contacts
             count = int((width - 0.14 - CONT_SIZE) / CONT_PITCH + 1e-9) + 1
             first = width / 2 - (count - 1) / 2 * CONT_PITCH
             for column, net in zip(columns, diffusions):
                 for k in range(count):
                     square(cell, CONT, column, y0 + first + k * CONT_PITCH, CONT_SIZE)
                 low, high = y0 + first - CONT_SIZE / 2 - 0.05, y0 + first + (count - 1) * CONT_PITCH + CONT_SIZE / 2 + 0.05
+                low = min(low, y0 - self.zone)
                 if net in SUPPLIES:
                     if tie_top is None:
                         raise ValueError(f"{device.name} has a {net} diffusion but no tie below its row")
@@ -233,19 +236,19 @@ class Row:
                     via(cell, 1, column, track)
                     connections.setdefault(net, []).append((track, column))
 
-            # Gates, real ones contacted on top, dummies below and tied to their end diffusion
+            # Contact real gates on top; tie dummies below to their end diffusion
             head = max(length, HEAD) / 2
             for k, gate in enumerate(gates):
                 centre = columns[k] + pitch / 2
                 if gate is None:
-                    net = diffusions[0] if k == 0 else diffusions[-1]
                     outer, inner = (columns[0], columns[1]) if k == 0 else (columns[-1], columns[-2])
-                    rect(cell, POLY, centre - length / 2, y0 - 0.45, centre + length / 2, y0 + width + 0.18)
-                    rect(cell, POLY, centre - head, y0 - 0.45, centre + head, y0 - 0.07)
-                    square(cell, CONT, centre, y0 - 0.30, CONT_SIZE)
-                    rect(cell, METAL[1], outer, y0 - 0.43, inner, y0 - 0.17)
+                    foot = y0 - self.zone
+                    rect(cell, POLY, centre - length / 2, foot - 0.45, centre + length / 2, y0 + width + 0.18)
+                    rect(cell, POLY, centre - head, foot - 0.45, centre + head, foot - 0.07)
+                    square(cell, CONT, centre, foot - 0.30, CONT_SIZE)
+                    rect(cell, METAL[1], outer, foot - 0.43, inner, foot - 0.17)
                     for column in (outer, inner):
-                        rect(cell, METAL[1], column - COLUMN / 2, y0 - 0.43, column + COLUMN / 2, y0 + 0.3)
+                        rect(cell, METAL[1], column - COLUMN / 2, foot - 0.43, column + COLUMN / 2, y0 + 0.3)
                     continue
                 rect(cell, POLY, centre - length / 2, y0 - 0.18, centre + length / 2, y0 + width + 0.45)
                 rect(cell, POLY, centre - head, y0 + width + 0.07, centre + head, y0 + width + 0.45)
@@ -256,7 +259,7 @@ class Row:
                 connections.setdefault(gate.gate, []).append((track, centre))
             x = columns[-1] + EDGE + ISLAND_GAP
 
-        # Tracks: rails across the cell, local nets out to their spines
+        # Run rails across the cell and local tracks out to their spines
         drawn = {}
         for net, points in connections.items():
             for track in sorted({y for y, _ in points}):
@@ -313,7 +316,7 @@ def main(out):
     resistor = build_pcells((width, length), out.parent / "pcells.gds")
     print(f"layout: {len(devices)} devices a slice, rppd w={width} l={length}")
 
-    # Pitch and spine positions
+    # Choose the pitch and spine positions
     pitch = snap(max(row.width for row in rows) + 2 * MARGIN + 0.05)
     offset = 1.0                                   # resistor right of its spine
     spread = offset + width + 2.5                  # outn spine right of outp spine
@@ -321,6 +324,9 @@ def main(out):
     wanted = ["sa", "sb", "refp", "refn", "vss", "vdda"]
     free = [snap(0.7 + k * SPINE_GAP) for k in range(int((pitch - 1.4) / SPINE_GAP) + 1)]
     free = [x for x in free if all(abs(x - taken) >= SPINE_GAP for taken in spines.values())]
+    local = {net for row in rows for net in row.diffusion_nets + row.gate_nets} - set(RAILS)
+    if local - set(spines) - set(wanted):
+        raise ValueError(f"no spine is planned for {sorted(local - set(spines) - set(wanted))}")
     for net, share in zip(wanted, (0.15, 0.85, 0.35, 0.65, 0.05, 0.95)):
         choice = min(free, key=lambda x: abs(x - share * pitch))
         spines[net] = choice
@@ -347,14 +353,14 @@ def main(out):
     well_top = y - 0.6 + 0.4
     rect(slice_cell, NWELL, 0, well_bottom, pitch, well_top)
 
-    # Supply spines join the ties of one net
+    # Join the ties of each supply
     for net in SUPPLIES:
         low, high = min(ties[net]), max(ties[net])
         rect(slice_cell, METAL[3], spines[net] - 0.15, low - 0.15, spines[net] + 0.15, high + 0.15)
         for level in ties[net]:
             via(slice_cell, 2, spines[net], level)
 
-    # Averaging resistors above the well, n side a shifted copy of the p side
+    # Place averaging resistors above the well, the n side a shifted copy of the p side
     bottom = snap(well_top + 2.0 + 0.61)
     head_low, head_high = bottom - 0.28, bottom + length + 0.28
     rise, step = 1.5, 0.8
@@ -375,16 +381,16 @@ def main(out):
         via(slice_cell, 2, pitch + spines[net], levels[net])
         tracks.setdefault(net, []).append(levels[net])
 
-    # Signal spines from their lowest to their highest track, tap spines over the whole bus
+    # Run signal spines between their tracks, tap spines over the whole bus
     bus = [snap(0.3 + k * BUS_PITCH) for k in range(len(generate.TAPS))]
-    for net in ("sa", "sb", "refp", "refn", "outp", "outn"):
+    for net in sorted(local):
         levels_of = tracks[net] + (bus if net.startswith("ref") else [])
         rect(slice_cell, METAL[3], spines[net] - 0.15, min(levels_of) - 0.15, spines[net] + 0.15,
              max(levels_of) + 0.15)
     for level in bus:
         rect(slice_cell, METAL[4], 0, level - BUS / 2, pitch, level + BUS / 2)
 
-    # Top cell: slices in one orientation at one pitch
+    # Place slices in one orientation at one pitch
     top = gdstk.Cell("preamp_array")
     count = len(generate.SLICES)
     for index, k in enumerate(generate.SLICES):
@@ -396,7 +402,7 @@ def main(out):
         top.add(gdstk.Label(f"pren_{generate.tag(k)}", (snap(index * pitch + spines["outn"]), snap(head_low + 1.0)),
                             layer=METAL[3][0], texttype=LABEL))
 
-    # Dummy resistors at both row ends, tied to vss
+    # Add dummy resistors at both row ends, tied to vss
     vss_rail = min(ties["vss"])
     rect(top, METAL[2], -pitch, vss_rail - RAIL / 2, (count + 1) * pitch, vss_rail + RAIL / 2)
     for origin in (-pitch, count * pitch):
@@ -411,7 +417,7 @@ def main(out):
             rect(top, METAL[3], middle - 0.15, vss_rail - 0.15, middle + 0.15, head_high + lift + 0.15)
             via(top, 2, middle, vss_rail)
 
-    # Crossed closing wires of equal length; the higher track absorbs the spine spacing
+    # Close the ring crossed, with wires of equal length; the higher track absorbs the spine spacing
     spacing = spines["outn"] - spines["outp"]
     low_track = levels["outn"] + 2.0
     closing = {"outp": (levels["outp"], spines["outn"], levels["outn"], low_track + spacing),
@@ -432,7 +438,7 @@ def main(out):
         raise AssertionError(f"closing wires differ: {lengths}")
     print(f"layout: closing wires {lengths['outp']:.2f} um each")
 
-    # Port labels, rails at the left end
+    # Label every port, rails at the left end
     for net, levels_of in tracks.items():
         if net in RAILS.values():
             top.add(gdstk.Label(net, (0.5, snap(levels_of[0])), layer=METAL[2][0], texttype=LABEL))

@@ -123,6 +123,25 @@ def test_sigma_ratio_and_shifts():
     assert result["shift31_lsb"] == pytest.approx(0.5)
     assert result["slope1_ratio"] == pytest.approx(0.5)
     assert result["slope31_ratio"] == pytest.approx(1.5)
+    assert result["step_mv"] == pytest.approx(25.0)
+    assert result["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_endpoint_step_and_gain_error():
+    ideal = ideal_thresholds()
+    flat = np.full(31, 50.0)
+
+    # Compress the span by 2 %, then widen it by 4 %, about mid-scale
+    for scale, step, error in [(0.98, 24.5, -2.0), (1.04, 26.0, 4.0)]:
+        result = threshold_figures(ideal * scale, ideal + 1e-3 * np.sin(np.arange(31)), flat)
+        print(f"scale {scale}: step {result['step_mv']:.3f} mV, gain error {result['gain_error_pct']:.3f} %")
+        assert result["step_mv"] == pytest.approx(step)
+        assert result["gain_error_pct"] == pytest.approx(error)
+
+    # Shift every threshold: the step and the gain are unchanged
+    shifted = threshold_figures(ideal + 0.01, ideal + 1e-3 * np.sin(np.arange(31)), flat)
+    assert shifted["step_mv"] == pytest.approx(25.0)
+    assert shifted["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_post_thresholds(tmp_path):
@@ -144,7 +163,7 @@ def test_post_thresholds(tmp_path):
                                              abs=1e-3)
     assert found["shift1_lsb"] == pytest.approx([-0.3 + offsets(4, 2e-3)[0] / LSB], abs=1e-3)
     for name in ("sigma_ratio", "avg_sigma_mv", "raw_sigma_mv", "shift31_lsb",
-                 "slope1_ratio", "slope31_ratio"):
+                 "slope1_ratio", "slope31_ratio", "step_mv"):
         assert found[name] == pytest.approx([expected[name]], rel=1e-3), name
 
 

@@ -136,4 +136,6 @@ def threshold_figures(averaged, unaveraged, slopes):
         "shift31_lsb": (averaged[-1] - ideal[-1]) / LSB,
         "slope1_ratio": slopes[0] / mid_slope,
         "slope31_ratio": slopes[-1] / mid_slope,
+        "step_mv": (averaged[-1] - averaged[0]) / (SLICES - 1) * 1e3,
+        "gain_error_pct": ((averaged[-1] - averaged[0]) / (ideal[-1] - ideal[0]) - 1.0) * 100.0,
     }

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that is now in the sources. Every figure here is from the schematic at tt, from the bench named in the note (`signoff sim signoff/tokavel.toml BENCH --corner tt`, or a copy of that bench's deck changed as the note says), at the design state before the fix.
+Each entry is a failure met while the converter was designed, with its cause and the fix that is now in the sources. The entries up to the StrongARM note date from the first cut. Every figure here is from the schematic at tt, from the bench named in the note (`signoff sim signoff/tokavel.toml BENCH --corner tt`, or a copy of that bench's deck changed as the note says), at the design state before the fix.
 
 ## Converter operating point did not converge
 In `sine_hf`, the operating point of the whole converter failed in every gmin and source step, and the transient fallback took minutes. The clock source started low, so the track-and-hold was in hold with its hold node floating and the 31 NAND latches were bistable. The clock source in the converter benches now starts high, so the operating point is taken in track with the first comparators latched, and it converges in the first gmin step.
@@ -32,8 +32,8 @@ A 32 um pMOS drawn as one finger gave a higher Vsg than a 16 um one. The kit's m
 ## Kit selected by the environment
 ngspice runs by hand loaded no PSP model and failed with "Unknown model type psp103va", because the shell's PDK variable names another kit and the kit's start-up file builds its model paths from it. Every script now sets `PDK=ihp-sg13g2` for its ngspice runs.
 
-## Missing co-simulation image passes quietly
-When the Icarus image named in d_cosim is missing, ngspice prints "Unable to open input file" and runs on with every code bit at 0. The sign-off tool treats that message as an error, and `make encoder` builds the image before any bench runs.
+## Missing co-simulation image passed quietly
+When the Icarus image named in d_cosim was missing, ngspice printed "Unable to open input file" and ran on with every code bit at 0. The sign-off tool treated that message as an error. The converter benches have since moved to XSPICE gates (see the co-simulation note below), which need no image.
 
 ## Unknown values hidden in the encoder
 With `if (hot[k]) gray |= ...` an unknown one-hot bit took the false branch in simulation, so the reset test counted no unknown output even with the input register's reset removed. The OR plane now masks with `{5{hot[k]}} & ...`, so unknowns reach the output and the reset test catches a missing reset.
@@ -49,3 +49,18 @@ The first `latch` bench switched its input at the clock's rising edge, while the
 
 ## StrongARM decides against a small input at ff_hot
 In `latch` at ff_hot the second comparator decided against a 9 mV first-comparator input in two of five periods. Its outputs drive the NAND latch directly, and the latch's input load depends on the state it holds. This is not fixed yet and stands in `signoff/pending` under `latch_errors`. Inverters between the StrongARM and the latch, or a later c2clk, are the candidates.
+
+## Co-simulated encoder voided a converter run
+A 190.625 MHz run of `sine_hf` at ss_cold printed 72 'time reversal' errors from the Icarus shim, and the sign-off tool voided the run. d_cosim cannot abandon a time step that ngspice rejects after Icarus has advanced. The converter benches now run the encoder as XSPICE gates that `scripts/encoder_xspice.py` writes from a Yosys synthesis of the RTL, with every delay set, and ngspice rolls those back. `sine_lf` and `sine_hf` at ss_cold then finish with no error.
+
+## Preamplifier diode current set by two unrelated mirrors
+At slice 16's balance point the diode load carried 4.1 uA at tt, 0.08 uA at ss_cold and 16.8 uA at ff_hot, because its current was the difference between the nMOS tails and the pMOS current sources, which were biased from separate mirrors. The current sources now take their gate from a replica half-slice in the bias block, whose load is the slice's diode and current source both wired as diodes, so the diode's share is their width ratio (12 of 102 um). In `thresholds` at nominal matching the diode current at slice 16 is now 8.0 uA at tt, 6.3 uA at ss_cold and 10.2 uA at ff_hot.
+
+## Thresholds moved by the follower's level
+In `thresholds` the end thresholds moved inward by 0.82 LSB at ss_cold and outward by 0.46 LSB at ff_hot. The ladder midpoint was fixed at the typical follower level, so each pair saw a standing offset of +50 mV (ss_cold) or -73 mV (ff_hot), which unequal tail currents in a slice's two pairs turn into threshold error. The bench's reference now centres VRT and VRB on a replica of the track-and-hold at the input common mode, and the end shift is 0.06 LSB or less at every corner.
+
+## End-slice tails crushed at the bottom of the range
+In an operating point of `thresholds` at tt, slice 1's first tail sat at 63 mV of Vds with 58 uA against 80 uA, because its pair (5 um by 0.25 um at 40 uA) needed 0.40 V of Vgs at the bottom of the input range. The pairs are now 8 um by 0.5 um, whose longer channel lowers the threshold voltage in this kit, and the input common mode is 0.21 V, so the slope of slices 1 and 31 is within 10 % of slice 16's at every corner.
+
+## Follower current source in triode at ss_cold
+In `th` at ss_cold with the input common mode at 0.20 V, the gain fell to 0.942 at the top of a +0.5 dBFS input because the 0.7 mA current source ran at 1.1 uA/um and left no Vds margin. The current source now runs at 0.71 uA/um from its own bias diode (0.5 mA), which lifts the figure to 0.958 at a common mode of 0.21 V. The row stays open, and `doc/attempts/th_gain.md` records the attempts.

@@ -1,0 +1,15 @@
+# Track-and-hold gain at ss_cold
+
+The row `th_gain` asks for a differential gain of at least 0.97 over the whole +0.5 dBFS input range (plus and minus 0.212 V a side) at every corner, with the track-and-hold loaded by the preamplifier array. Every figure below is from the `th` bench on the schematic at nominal matching (`signoff sim signoff/tokavel.toml th --corner ss_cold --samples 0`).
+
+The gain is limited in two ways at ss_cold. In the middle of the range it is the follower's own ratio gm / (gm + gds of the follower + gds of its current source), about 0.973 with the 320 um by 0.3 um follower. At the ends of the range it falls further, because the current source nears triode at the top of the swing (about 0.14 V of Vds is left at 1.08 V). The headroom budget at ss_cold is shared with the preamplifier below: the current source's Vdsat, the preamplifier pair's Vgs and its tail's Vdsat must fit in 1.08 V less the 0.21 V above and the 0.19 V below the common mode that slice 1 and slice 31 need, that is in 0.68 V.
+
+| Attempt | Change | gain_min at ss_cold | gain_mid at ss_cold | Outcome |
+|---|---|---|---|---|
+| Starting point | 0.7 mA follower, input common mode 0.20 V | 0.942 | 0.969 | current source in triode at the top |
+| 1 | follower current 0.5 mA at 0.71 uA/um in the current source (own bias diode), common mode 0.20 V | 0.960 | 0.973 | source saturated, the follower's gds now limits |
+| 1b | as 1, input common mode 0.22 V | 0.954 | 0.972 | top of the swing in triode again |
+| 2 | as 1, follower 480 um by 0.5 um, common mode 0.21 V | 0.964 | 0.977 | rejected: 240 um2 of follower gate on a 0.6 pF hold capacitor, which the first cut showed drags the held value during hold |
+| Kept | as 1, input common mode 0.21 V | 0.958 | 0.973 | the row stays open |
+
+A gain of 0.97 at the ends needs about 0.98 in the middle, that is a follower with about half the output conductance at the same gate area, or a cascoded current source, for which the 0.68 V budget has no room at ss_cold. A third attempt is still to be made. Integrated over the swing, the kept gain profile moves threshold 31 by about 1 mV (0.04 LSB) against a flat gain of 0.973, because the gain falls mainly over the last 50 mV of the swing.
