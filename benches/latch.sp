@@ -28,7 +28,7 @@ rlo inl inld 50
 rhi inh inhd 50
 
 * clocks and bias
-xbias ibias ref vbn vbp vbpre vbpc vdda vss bias
+xbias ibias ref vbn vbp vbpre vdda vss bias
 xclk clk trk trkb rstb c1trk c1ltch c2clk encclk vdda vss clkgen
 
 * three preamplifier slices with averaging resistors
@@ -41,9 +41,9 @@ xrp23 p2p p3p vss rppd w=1u l=6u
 xrn23 p2n p3n vss rppd w=1u l=6u
 
 * three first-comparator slices with averaging resistors
-xc1 p1p p1n c1p1 c1n1 c1trk c1ltch vbn vbpc vdda vss comp1
-xc2 p2p p2n c1p c1n c1trk c1ltch vbn vbpc vdda vss comp1
-xc3 p3p p3n c1p3 c1n3 c1trk c1ltch vbn vbpc vdda vss comp1
+xc1 p1p p1n c1p1 c1n1 c1trk c1ltch vbn vdda vss comp1
+xc2 p2p p2n c1p c1n c1trk c1ltch vbn vdda vss comp1
+xc3 p3p p3n c1p3 c1n3 c1trk c1ltch vbn vdda vss comp1
 xrq12 c1p1 c1p vss rppd w=0.5u l=18u
 xrr12 c1n1 c1n vss rppd w=0.5u l=18u
 xrq23 c1p c1p3 vss rppd w=0.5u l=18u

@@ -34,7 +34,7 @@ vc1trk c1trk 0 {vdd}
 vc1ltch c1ltch 0 0
 
 * converter front end
-xbias ibias tap20 vbn vbp vbpre vbpc vdda vss bias
+xbias ibias tap20 vbn vbp vbpre vdda vss bias
 xthp vinp thp trk trkb vbp vdda vss th
 xthn vinn thn trk trkb vbp vdda vss th
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -63,7 +63,7 @@ xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 
 + c1p_15 c1n_15 c1p_16 c1n_16 c1p_17 c1n_17 c1p_18 c1n_18 c1p_19 c1n_19 c1p_20 c1n_20
 + c1p_21 c1n_21 c1p_22 c1n_22 c1p_23 c1n_23 c1p_24 c1n_24 c1p_25 c1n_25 c1p_26 c1n_26
 + c1p_27 c1n_27 c1p_28 c1n_28 c1p_29 c1n_29 c1p_30 c1n_30 c1p_31 c1n_31 c1p_32 c1n_32
-+ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch vbn vbpc vdda vss comp1_array
++ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch vbn vdda vss comp1_array
 
 * unaveraged reference slices on the same ladder
 .include reference_array.inc

@@ -192,3 +192,109 @@ Second review of the plan
      - The interface is now therm arriving at least 0.3 ns before encclk and changing at least 0.1 ns after it, measured on transistors.
      - ``sine_lf`` at every corner, rows ``therm_setup`` and ``therm_hold``. The flow's input delays follow once the encoder flow is built.
      - Open until the flow is built
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on its netlists and its waveforms at every corner. The findings and their state after the rework of the slice follow. Figures are from the schematic at nominal matching, each from the bench named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - V1
+     - The first comparator grew with a time constant of about 0.3 ns at tt and did not regenerate at ss_cold, so the StrongARM decided on about 10 mV.
+     - Blocks the latch rows
+     - Diode loads carry a fixed small share beside parallel current sources biased from a replica (vbpc), the latch pair is sized against that load, and c2clk is placed after the regeneration.
+     - ``latch`` at every corner, rows ``latch_swing`` and the printed ``regeneration_tau_ps``.
+     - Open. The first-cut comparator is still in place (11 mV at c2clk at tt). A rework with replica-biased loads (vbpc) and an output reset is in progress and not yet in the sources.
+   * - V2
+     - The StrongARM's input level at ss_cold left its pair nearly off, and at ff_hot the NAND latch loaded its outputs by the state it held.
+     - Blocks the latch rows
+     - The first comparator's output level is raised by V1, and two inverters on each StrongARM output drive the NAND latch, so each output sees one fixed load and the latch keeps its active-low inputs.
+     - ``latch`` at every corner, rows ``latch_errors`` and ``latch_equal``.
+     - Open, as V1. The inverters must keep the NAND latch's active-low inputs (see W2).
+   * - V3
+     - The preamplifier's diode current was the difference of two mirrors: 4.1 uA at tt, 0.08 uA at ss_cold, 16.8 uA at ff_hot.
+     - Blocks the threshold rows at ff_hot
+     - The current sources take vbpre from a replica half-slice whose diode and current source are both wired as diodes, so the share is a width ratio.
+     - Operating point of ``thresholds`` at every corner, slices 1, 16 and 31 at their own thresholds.
+     - Share fixed by the replica. At the crossings of slices 1, 16 and 31 the diode carries 6.7 to 8.0 uA at tt, 5.6 to 6.3 uA at ss_cold and 7.9 to 10.2 uA at ff_hot, so not yet within 25 % of one value, because the vbn mirror chain gives 104 to 120 uA for 100 uA.
+   * - V4
+     - The threshold step moved with corner (24.51, 23.85 and 25.31 mV), from the standing offset between the follower's level and the fixed ladder midpoint.
+     - Costs code-error margin
+     - The bench's reference centres VRT and VRB on a replica of the track-and-hold at the input common mode, through 2 ohm. The README states the rule for users.
+     - ``thresholds`` prints ``step_mv`` and ``gain_error_pct``, rows ``threshold_inl_nominal``, ``threshold_slope_first`` and ``threshold_slope_last``.
+     - Met on the schematic. Step 24.89, 25.09 and 24.79 mV, gain error -0.43, +0.37 and -0.85 %, end slopes 1.01, 0.92 and 1.03, nominal INL 0.054, 0.069 and 0.049 LSB at tt, ss_cold and ff_hot.
+   * - V5
+     - A near-threshold sample followed by the opposite full scale couples into the first comparator while it still holds only a few mV.
+     - Wrong decisions at 190 MHz
+     - Fast regeneration (V1), kickback neutralisation and a reset of the first comparator's outputs.
+     - ``latch`` kickback case at every corner.
+     - Open. The case is not in the latch bench yet.
+   * - V6
+     - The latch bench's averaging resistors were not the array's.
+     - The latch figures described another circuit
+     - ``ip/generate.py`` writes the bench's three-slice network from the same constants as the arrays.
+     - Reading ``benches/latch_network.inc`` against ``ip/preamp_array.sp`` and ``ip/comp1_array.sp``.
+     - Open. The bench still writes its own resistors.
+   * - V7
+     - d_cosim voided a 190.625 MHz run at ss_cold with 72 time-reversal errors.
+     - Sign-off runs fail at random
+     - The converter benches run the encoder as XSPICE gates written from a Yosys synthesis of the RTL, every delay set. ``encoder_tb`` runs the gate netlist beside the RTL.
+     - ``encoder_tb`` (0 failures on RTL and gates), ``sine_lf`` at every corner in CI, ``make sine-corners`` for 190.625 MHz at ss_cold and ff_hot.
+     - Fixed. ``sine_lf`` at every corner and ``sine_hf`` at ss_cold ran with no error.
+
+Review of the slice rework
+--------------------------
+
+The amended plan (replica-biased preamplifier loads, the reference centred on a replica follower, the first comparator with replica-biased loads, inverters behind the StrongARM, the encoder as XSPICE gates) was reviewed by one reviewer who had only the specification and the plan, working from the kit's gm/ID tables and short ngspice runs of single devices and small circuits of the reviewer's own sizing. The figures in the failing cases are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - W1
+     - A first comparator whose diodes carry a small share has no way back from its last decision: in track its high node discharges at about 25 mV/ns, so after six full-scale cycles it still holds +270 mV at ss_cold at every later latch edge.
+     - Blocks overdrive and sine rows
+     - Ground or equalise the outputs at the start of track.
+     - ``overdrive`` at every corner, ``latch`` kickback case.
+     - Open. The rework in progress grounds both outputs while trk and ltch overlap. The first-cut comparator in the sources has no such load share and passes ``overdrive_400`` at every corner.
+   * - W2
+     - One inverter on each StrongARM output puts 0 and 0 on the NAND latch during precharge, so q = qb = 1 at every encclk and every code reads 31.
+     - Blocks every converter row
+     - Two inverters on each output, which keep the latch's active-low inputs, or a NOR latch.
+     - ``latch`` rows ``latch_errors`` and ``latch_equal``, and every sine bench.
+     - Open. The rework uses two inverters on each output.
+   * - W3
+     - A c2clk delay placed just after the regeneration at ss_cold fires at 0.35 to 0.47 ns at ff_hot, while the fixed bias current makes the regeneration slowest there (0.76 to 0.83 ns).
+     - Wrong decisions at ff_hot and at ff, 1.08 V, 85 C
+     - Time c2clk from the clock's other edge or from a bias-tracking delay, and check the window at every corner and crossing.
+     - ``latch`` at every corner and the crossing runs.
+     - Open, with the comparator rework.
+   * - W4
+     - R1 of 4.8 kohm is about R0, so the preamplifier network alone filters to about 0.5, and the neighbours' higher common mode lowers the balanced slice's diode current by 12 to 30 %.
+     - Blocks ``averaging_ratio``
+     - A stronger network with eight dummies a side, or a budgeted first-comparator network.
+     - ``thresholds`` over 20 seeds at every corner, the operating point of V3.
+     - Open. The ratio is 0.48, 0.46 and 0.55 at tt, ss_cold and ff_hot (``doc/attempts/averaging_ratio.md``).
+   * - W5
+     - The reference rule moves the tracking buffer into the user's system, and its replica's power is not counted.
+     - Compliance
+     - State the rule, its tolerance and the drive for users.
+     - README, section on the reference.
+     - Fixed in the documents. A fixed midpoint costs about 0.5 LSB of full-scale error, which is stated.
+
+Checked and found sound by the reviewer: the preamplifier stack at ss_cold and at the crossings, the replica levels at every corner and crossing, the DC action of the reference rule, the follower's gain (marginal at ss_cold), the preamplifier reset, the power, and the encoder's timing margin.

@@ -1,5 +1,5 @@
 * Bias generator
-.subckt bias ibias vmid vbn vbp vbpre vbpc vdda vss
+.subckt bias ibias vmid vbn vbp vbpre vdda vss
 
 * input diode
 xin ibias ibias vss vss sg13_lv_nmos w=12u l=1u ng=2      ; 100 uA from the bench, gm/ID 8 at L 1 (tables)
@@ -25,13 +25,8 @@ xrp2 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u
 xrd vbpre vbpre vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2  ; the slice's diode load
 xrc vbpre vbpre vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15 ; the slice's current source
 
-* first-comparator current-source bias
-* Half of a balanced first-comparator slice in track, its diode and current source both wired as
-* diodes, so vbpc puts a slice output at this level and the diode's share is the width ratio.
-xqt qt vbn vss vss sg13_lv_nmos w=45u l=0.5u ng=9         ; half the slice's tail, 90 uA
-xqs qs vdda qt vss sg13_lv_nmos w=4u l=0.13u              ; half a steering switch, on
-xqi vbpc vbpre qs vss sg13_lv_nmos w=16u l=0.3u ng=4      ; one input device at the preamplifier's balanced output level
-xqd vbpc vbpc vdda vdda sg13_lv_pmos w=7u l=0.3u ng=2     ; the slice's diode
-xqc vbpc vbpc vdda vdda sg13_lv_pmos w=77u l=0.3u ng=22   ; the slice's current source
-xqk vdda vbpc cap_cmim w=30u l=30u                        ; 1.35 pF against the kick of every output through the sources' Cgd
+* rail decoupling
+xcn vbn vss cap_cmim w=20u l=20u                          ; 0.6 pF holds vbn against the comparators' tail kicks
+xcp vdda vbp cap_cmim w=20u l=20u                         ; 0.6 pF, vbp follows vdda
+xcr vdda vbpre cap_cmim w=20u l=20u                       ; 0.6 pF against the kick of 78 current sources' Cgd
 .ends bias

@@ -1,5 +1,5 @@
 * First comparator slice
-.subckt comp1 inp inn outp outn trk ltch vbn vbpc vdda vss
+.subckt comp1 inp inn outp outn trk ltch vbn vdda vss
 
 * input pair
 xi1 outn inp st vss sg13_lv_nmos w=8u l=0.5u              ; 4 um2 for 2.8 mV pair offset, gm/ID 11 at 60 uA (tables)

@@ -20,33 +20,40 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads. None is from an extracted layout yet, and none from the model, which is not built yet. Every figure comes from one whole `bash .ci/run` on a clean clone of this source, that is one `signoff run signoff/tokavel.toml`.
+Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (`--samples 20` for the threshold rows). The array figures are from the extracted array, from one `signoff run signoff/preamp_array.toml`. None is from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 30.8 dB | tt | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 18.3 mW | tt | `sine_hf` |
+| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.0 dB | tt | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 18.8 mW | tt | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 | tt, ss_cold, ff_hot | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
 | Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 at tt and ff_hot, 15 at ss_cold | tt, ss_cold, ff_hot | `overdrive` |
-| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.31 to 0.22 LSB at tt, -0.65 to 0.51 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.35 to 0.51 LSB at tt, -0.53 to 0.67 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.38 at tt, 0.43 at ss_cold, 0.55 at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.22 to 0.21 LSB at tt, -0.17 to 0.17 LSB at ss_cold, -0.35 to 0.31 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.41 to 0.30 LSB at tt, -0.37 to 0.27 LSB at ss_cold, -0.494 to 0.40 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.48 at tt, 0.46 at ss_cold, 0.55 at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
+| Array INL at nominal matching, extracted (`array_inl`) | within 0.5 LSB | 0.038 LSB at tt, 0.041 at ss_cold, 0.040 at ff_hot | tt, ss_cold, ff_hot | `array` |
 | Model SNDR rows and the agreement goal | see the limits file | not built | | |
-| Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors | | `encoder_tb` |
+| Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | `encoder_reset` |
 | Encoder flow rows | see the limits file | not built | | |
 
+The threshold rows are met on the schematic array only. The specification judges them on the extracted array, which is drawn and signed off on its own (zero DRC errors, an LVS match of 507 devices, 12.6 pF of extracted wiring capacitance), but the converter benches do not simulate it yet, because a 128-sample `sine_hf` run with the extracted array took 29 minutes on one core against 11 on the schematic (31.4 dB and 18.7 mW at tt). That item stands in `signoff/pending`.
+
+![Layout of the left end of the preamplifier array](doc/preamp_array_layout.png)
+
+The picture shows the left end of the drawn array (four dummy slices and the first used ones, the averaging resistors above them), drawn by `scripts/plot_layout.py` from `make layout`.
+
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of `sine_hf` at tt from that run, on the schematic, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of the `sine_hf` run at tt named above, on the schematic, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
-At ss_cold the 190.625 MHz row is not required, and the 9.375 MHz record gives 24.8 dB of SNDR against 27.8 dB at tt. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
+At ss_cold the 190.625 MHz row is not required, and the 9.375 MHz record gives 29.5 dB of SNDR against 29.0 dB at tt and 28.4 dB at ff_hot. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there.
+The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. The drawn preamplifier array has a configuration of its own, `signoff/preamp_array.toml`, which checks its layout with the kit's DRC deck and by LVS, extracts its capacitance, and holds the INL of its own output zero crossings (`array_inl`) at every corner on the extracted netlist. `make layout` builds its GDS into `build/layout/`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there.
 
 The converter has no feedback amplifier and no self-biased block, so it has no stability or start-up row. ngspice's devices are silent in transient, so the sine benches carry no device noise. No noise estimate from `.noise` has been run yet, and that item stands in `signoff/pending`.
 
@@ -64,37 +71,45 @@ The tests of the measurement code, the sizing lookups and the encoder run with:
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current.
+`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current. `make layout` draws the preamplifier array into `build/layout/`, and `make png` redraws its picture.
 
-## Bench settings
+`make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. Its ss_cold run finished with no simulator error in 13 minutes, on an earlier state of this source (0.7 mA follower, 0.20 V input common mode), with 30.3 dB of SNDR, two missing codes and 2 LSB of largest error. The ff_hot run has not been made yet.
 
-The bench drives the input at a common mode of 0.15 V through 50 ohm per side, and sets the ladder midpoint to 0.647 V and VRT - VRB to 0.487 V. The midpoint is the follower output common mode, and the span is 0.5 V times the DC gain (0.974), both from the `th` bench at tt on the schematic. The common mode is 0.15 V rather than 0.20 V to give the follower's current source headroom at the top of a +0.5 dBFS input at ss_cold. The clock is a 50 ohm source with 50 ps edges that starts high, so that the operating point is taken in track. The bias current is 100 uA.
+## Reference and bench settings
+
+The ladder's midpoint must sit at the held common mode of the track-and-hold at every corner, and the span VRT - VRB must be 0.5 V times the follower's gain (0.487 V for a gain of 0.974 at tt). Each preamplifier pair compares one side of the held signal with one tap, so a midpoint that misses the held level is a standing offset in every pair, and unequal tail currents in a slice's two pairs then turn it into threshold error. A fixed midpoint at the typical level gives about 0.5 LSB of full-scale error at ss_cold and ff_hot. Derive the midpoint from a replica of the track-and-hold biased like the signal path, with its input at the input common mode, and drive VRT and VRB from a source of at most 2 ohm that delivers the ladder's 0.5 mA. The replica's level is 0.681 V at tt, 0.734 V at ss_cold and 0.606 V at ff_hot (`th` bench, schematic).
+
+The benches follow that rule in `benches/reference.inc`: a `th` cell in track, with its own supply and its own 100 uA bias diode, sets the midpoint, and VRT and VRB sit 0.2435 V above and below it through 2 ohm each. The replica's current is drawn from its own supply and is not counted as the converter's power. The input common mode is 0.21 V, through 50 ohm per side, which splits the 1.08 V supply at ss_cold between the follower's current source at the top of a +0.5 dBFS input and the preamplifier tails at slice 1's threshold. The clock is a 50 ohm source with 50 ps edges that starts high, so that the operating point is taken in track. The bias current is 100 uA.
 
 ## CPU time
 
-Each ngspice run takes one core. The times are wall-clock times of single runs while up to eight ran side by side on an 8-core machine, in the CI run named above.
+Each ngspice run takes one core. The times are wall-clock times of single runs of this source while eight to ten ran side by side on an 8-core machine.
 
 | Bench | Time a run | Runs in `signoff run` |
 |---|---|---|
-| `sine_hf`, 128 samples at tt | 14.0 min | 1 |
-| `sine_lf`, 128 samples | 13.7 to 15.3 min | 3 |
-| `overdrive`, 40 periods | 6.6 to 8.1 min | 6 |
-| `thresholds`, DC sweep of both arrays | 20 to 44 s | 63 |
+| `sine_hf`, 128 samples at tt | 11.1 min | 1 |
+| `sine_lf`, 128 samples | 11 to 14 min | 3 |
+| `overdrive`, 40 periods | about 7 min | 6 |
+| `thresholds`, DC sweep of both arrays | 20 to 45 s | 63 |
 | `th` and `latch` | 2 to 6 s | 6 |
+| `array` on the extracted array, with DRC, LVS and extraction | 1.1 min for the whole `signoff run signoff/preamp_array.toml` | 3 |
 
-A 128-sample transient takes about 14 minutes on one core while the other cores are busy (12.5 minutes with fewer runs beside it), within the 20 minutes planned. The whole `bash .ci/run` took 25.9 minutes on 8 cores (135 CPU minutes), nearly all of it in `signoff run`. The thresholds sweep takes 20 to 44 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+The first cut's whole `bash .ci/run` took 25.9 minutes on 8 cores (135 CPU minutes). This source adds the drawn array's configuration, about 3 CPU minutes, so the whole sign-off stays near 140 CPU minutes, under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 
 | Folder | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit a block; `generate.py` writes the ladder, the arrays and the top level |
+| `layout/` | The gdstk script that draws `preamp_array`, and the kit PCells it places |
 | `rtl/` | The encoder |
 | `tb/` | Self-checking and reset benches of the encoder for Icarus |
-| `benches/` | ngspice decks and their post scripts |
+| `benches/` | ngspice decks and their post scripts; `encoder_xspice.inc` is the encoder as XSPICE gates, written by `scripts/encoder_xspice.py` |
 | `tokavel/` | Measurement package used by the post scripts |
 | `sizing/` | gm/ID, delay and headroom tables and the scripts that build them |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review, design failures and recorded attempts |
 
-Python 3.11 with numpy, scipy, matplotlib and pytest is used, at the versions in `requirements.txt`. ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for the co-simulated encoder) and Yosys are needed on the path.
+Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is used, at the versions in `requirements.txt`. ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for the encoder benches), Yosys and KLayout (for the kit's PCells and DRC) are needed on the path.
+
+In the converter benches the encoder is the gate netlist that Yosys makes from `rtl/encoder.sv`, written as XSPICE gates with 10 ps delays to `benches/encoder_xspice.inc` by `make encoder`, because ngspice can roll those back when it rejects a time step. The encoder benches run that netlist beside the RTL and count its mismatches as failures.
