@@ -231,7 +231,7 @@ The first cut was reviewed on its netlists and its waveforms at every corner. Th
      - Costs code-error margin
      - The bench's reference centres VRT and VRB on a replica of the track-and-hold at the input common mode, through 2 ohm. The README states the rule for users.
      - ``thresholds`` prints ``step_mv`` and ``gain_error_pct``, rows ``threshold_inl_nominal``, ``threshold_slope_first`` and ``threshold_slope_last``.
-     - Met on the schematic. Step 24.89, 25.09 and 24.79 mV, gain error -0.43, +0.37 and -0.85 %, end slopes 1.01, 0.92 and 1.03, nominal INL 0.054, 0.069 and 0.049 LSB at tt, ss_cold and ff_hot.
+     - Met on the schematic. Step 24.89, 25.09 and 24.79 mV, gain error -0.43, +0.37 and -0.85 %, end slopes 1.02, 0.95 and 1.04, nominal INL 0.054, 0.069 and 0.049 LSB at tt, ss_cold and ff_hot (the CI run named in the README).
    * - V5
      - A near-threshold sample followed by the opposite full scale couples into the first comparator while it still holds only a few mV.
      - Wrong decisions at 190 MHz
@@ -289,7 +289,7 @@ The amended plan (replica-biased preamplifier loads, the reference centred on a 
      - Blocks ``averaging_ratio``
      - A stronger network with eight dummies a side, or a budgeted first-comparator network.
      - ``thresholds`` over 20 seeds at every corner, the operating point of V3.
-     - Open. The ratio is 0.48, 0.46 and 0.55 at tt, ss_cold and ff_hot (``doc/attempts/averaging_ratio.md``).
+     - Open. The ratio is 0.47, 0.46 and 0.53 at tt, ss_cold and ff_hot in the CI run, and ``threshold_inl`` reaches 0.55 LSB at ff_hot (``doc/attempts/averaging_ratio.md``).
    * - W5
      - The reference rule moves the tracking buffer into the user's system, and its replica's power is not counted.
      - Compliance

@@ -20,26 +20,26 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (`--samples 20` for the threshold rows). The array figures are from the extracted array, from one `signoff run signoff/preamp_array.toml`. None is from the model, which is not built yet.
+Every converter figure below is from the schematic, with estimated wire loads, from one whole `bash .ci/run` on a clean clone of this source (`signoff run signoff/tokavel.toml`). The array figures are from the extracted array, from the `signoff run signoff/preamp_array.toml` of the same CI run. None is from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
 | SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.0 dB | tt | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 18.8 mW | tt | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 18.7 mW | tt | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 | tt, ss_cold, ff_hot | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
 | Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 at tt and ff_hot, 15 at ss_cold | tt, ss_cold, ff_hot | `overdrive` |
-| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.22 to 0.21 LSB at tt, -0.17 to 0.17 LSB at ss_cold, -0.35 to 0.31 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.41 to 0.30 LSB at tt, -0.37 to 0.27 LSB at ss_cold, -0.494 to 0.40 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.48 at tt, 0.46 at ss_cold, 0.55 at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
-| Array INL at nominal matching, extracted (`array_inl`) | within 0.5 LSB | 0.038 LSB at tt, 0.041 at ss_cold, 0.040 at ff_hot | tt, ss_cold, ff_hot | `array` |
+| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.27 to 0.19 LSB at tt, -0.21 to 0.18 LSB at ss_cold, -0.34 to 0.28 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.49 to 0.37 LSB at tt, -0.45 to 0.36 LSB at ss_cold, -0.55 to 0.55 LSB at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
+| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.47 at tt, 0.46 at ss_cold, 0.53 at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
+| Array INL at nominal matching, extracted (`array_inl`) | within 0.5 LSB | 0.040 LSB at tt, 0.041 at ss_cold, 0.040 at ff_hot | tt, ss_cold, ff_hot | `array` |
 | Model SNDR rows and the agreement goal | see the limits file | not built | | |
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | `encoder_reset` |
 | Encoder flow rows | see the limits file | not built | | |
 
-The threshold rows are met on the schematic array only. The specification judges them on the extracted array, which is drawn and signed off on its own (zero DRC errors, an LVS match of 507 devices, 12.6 pF of extracted wiring capacitance), but the converter benches do not simulate it yet, because a 128-sample `sine_hf` run with the extracted array took 29 minutes on one core against 11 on the schematic (31.4 dB and 18.7 mW at tt). That item stands in `signoff/pending`.
+The DNL row is met on the schematic array only. The specification judges them on the extracted array, which is drawn and signed off on its own (zero DRC errors, an LVS match of 507 devices, 12.6 pF of extracted wiring capacitance), but the converter benches do not simulate it yet, because a 128-sample `sine_hf` run with the extracted array took 29 minutes on one core against 11 on the schematic (31.4 dB and 18.7 mW at tt). That item stands in `signoff/pending`.
 
 ![Layout of the left end of the preamplifier array](doc/preamp_array_layout.png)
 
@@ -47,7 +47,7 @@ The picture shows the left end of the drawn array (four dummy slices and the fir
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of the `sine_hf` run at tt named above, on the schematic, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of a `signoff sim` run of `sine_hf` at tt of this source, on the schematic, which gave the same 31.0 dB as the CI run, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
 At ss_cold the 190.625 MHz row is not required, and the 9.375 MHz record gives 29.5 dB of SNDR against 29.0 dB at tt and 28.4 dB at ff_hot. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
 
@@ -94,7 +94,7 @@ Each ngspice run takes one core. The times are wall-clock times of single runs o
 | `th` and `latch` | 2 to 6 s | 6 |
 | `array` on the extracted array, with DRC, LVS and extraction | 1.1 min for the whole `signoff run signoff/preamp_array.toml` | 3 |
 
-The first cut's whole `bash .ci/run` took 25.9 minutes on 8 cores (135 CPU minutes). This source adds the drawn array's configuration, about 3 CPU minutes, so the whole sign-off stays near 140 CPU minutes, under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+The whole `bash .ci/run` of this source took 19.1 minutes on 8 cores. Its CPU time was not measured as a total. Adding up the runs in the table gives about 135 CPU minutes (sine benches 50, overdrive 42, thresholds 35, the rest under 10), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 

@@ -9,6 +9,7 @@ The row `averaging_ratio` asks that the averaged threshold sigma, over the unave
 | 2 | pairs 8 um by 0.5 um, input common mode 0.20 V, 3.2 kohm | not run | 0.50 | 0.49 | 0.12 LSB |
 | 3 | as 2 with 4.8 kohm | not run | 0.44 | 0.48 | 0.08 LSB |
 | Kept | as 3 with the 0.5 mA follower and a 0.21 V common mode | 0.48 | 0.46 | 0.55 | 0.07 LSB |
+| Kept, CI run | the same, with the bias block's decoupling restored, which redraws the mismatch of every device | 0.47 | 0.46 | 0.53 | 0.07 LSB |
 | 4 | kept, with 3.2 kohm | not run | 0.51 | 0.58 | 0.11 LSB |
 
 Attempt 1 met the row at ff_hot only because its raw offsets were large (6 to 12 mV), and it missed `threshold_inl` (0.506 LSB). With larger pairs the raw sigma fell to 4 to 9 mV, and the systematic part of the averaged error (about 1 mV at nominal matching) then takes a larger share of the averaged sigma.
