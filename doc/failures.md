@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the converter was designed, with its cause and the fix that is now in the sources. The entries up to the StrongARM note date from the first cut. Every figure here is from the schematic at tt, from the bench named in the note (`signoff sim signoff/tokavel.toml BENCH --corner tt`, or a copy of that bench's deck changed as the note says), at the design state before the fix.
+Each entry is a failure met while the converter was designed, with its cause and the fix that is now in the sources. The entries up to the StrongARM note date from the first cut. Every figure here is from the schematic, at tt unless the note names a corner, from the bench named in the note (`signoff sim signoff/tokavel.toml BENCH --corner tt`, or a copy of that bench's deck changed as the note says), at the design state before the fix.
 
 ## Converter operating point did not converge
 In `sine_hf`, the operating point of the whole converter failed in every gmin and source step, and the transient fallback took minutes. The clock source started low, so the track-and-hold was in hold with its hold node floating and the 31 NAND latches were bistable. The clock source in the converter benches now starts high, so the operating point is taken in track with the first comparators latched, and it converges in the first gmin step.
@@ -64,3 +64,6 @@ In an operating point of `thresholds` at tt, slice 1's first tail sat at 63 mV o
 
 ## Follower current source in triode at ss_cold
 In `th` at ss_cold with the input common mode at 0.20 V, the gain fell to 0.942 at the top of a +0.5 dBFS input because the 0.7 mA current source ran at 1.1 uA/um and left no Vds margin. The current source now runs at 0.71 uA/um from its own bias diode (0.5 mA), which lifts the figure to 0.958 at a common mode of 0.21 V. The row stays open, and `doc/attempts/th_gain.md` records the attempts.
+
+## Array layout failed DRC on its first draw
+The kit's KLayout deck (`run_drc.py`, one thread) reported three slips on the first drawn `preamp_array`: supply columns stopped 0.1 um short of the tie's Metal1 (M1.b), 0.4 um by 0.3 um Metal2 pads were under the minimum area (M2.d), and 2 by 2 Via3 arrays were spaced 0.21 um against 0.22 um (V3.b). `layout/preamp_array.py` now extends the columns, draws larger pads and spaces the vias by the rule, and the deck reports zero errors.
