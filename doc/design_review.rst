@@ -213,13 +213,13 @@ The first cut was reviewed on its netlists and its waveforms at every corner. Th
      - Blocks the latch rows
      - Diode loads carry a fixed small share beside parallel current sources biased from a replica (vbpc), the latch pair is sized against that load, and c2clk is placed after the regeneration.
      - ``latch`` at every corner, rows ``latch_swing`` and the printed ``regeneration_tau_ps``.
-     - Open. The first-cut comparator is still in place (11 mV at c2clk at tt). A rework with replica-biased loads (vbpc) and an output reset is in progress and not yet in the sources.
+     - Open. The first-cut comparator is still in place (11 mV at c2clk at tt). The rework (replica-biased loads on vbpc, output pull-down and equaliser, c2clk at the falling clock edge) reached 0.32, 0.30 and 0.36 V at the c2clk edge with a regeneration time constant of 212, 259 and 215 ps in the three-slice ``latch`` bench, but failed ``overdrive`` at ss_cold in the converter, so it is not in the sources (``doc/attempts/latch.md``).
    * - V2
      - The StrongARM's input level at ss_cold left its pair nearly off, and at ff_hot the NAND latch loaded its outputs by the state it held.
      - Blocks the latch rows
      - The first comparator's output level is raised by V1, and two inverters on each StrongARM output drive the NAND latch, so each output sees one fixed load and the latch keeps its active-low inputs.
      - ``latch`` at every corner, rows ``latch_errors`` and ``latch_equal``.
-     - Open, as V1. The inverters must keep the NAND latch's active-low inputs (see W2).
+     - Open, as V1. In the rework, two inverters on each StrongARM output and a 4 um StrongARM pair gave no wrong decision and 95 ps or less of equal outputs at every corner in the three-slice ``latch`` bench; not in the sources.
    * - V3
      - The preamplifier's diode current was the difference of two mirrors: 4.1 uA at tt, 0.08 uA at ss_cold, 16.8 uA at ff_hot.
      - Blocks the threshold rows at ff_hot
@@ -237,13 +237,13 @@ The first cut was reviewed on its netlists and its waveforms at every corner. Th
      - Wrong decisions at 190 MHz
      - Fast regeneration (V1), kickback neutralisation and a reset of the first comparator's outputs.
      - ``latch`` kickback case at every corner.
-     - Open. The case is not in the latch bench yet.
+     - Open. The rework's ``latch`` bench steps the held signal at each trk edge to the full scale opposite to the sample being regenerated, with trk rising 190 ps after c1ltch; no wrong decision at any corner there. Not in the sources.
    * - V6
      - The latch bench's averaging resistors were not the array's.
      - The latch figures described another circuit
      - ``ip/generate.py`` writes the bench's three-slice network from the same constants as the arrays.
      - Reading ``benches/latch_network.inc`` against ``ip/preamp_array.sp`` and ``ip/comp1_array.sp``.
-     - Open. The bench still writes its own resistors.
+     - Open in the sources. The rework's ``ip/generate.py`` writes the bench's three-slice network from the arrays' constants; not in the sources.
    * - V7
      - d_cosim voided a 190.625 MHz run at ss_cold with 72 time-reversal errors.
      - Sign-off runs fail at random
@@ -271,7 +271,7 @@ The amended plan (replica-biased preamplifier loads, the reference centred on a 
      - Blocks overdrive and sine rows
      - Ground or equalise the outputs at the start of track.
      - ``overdrive`` at every corner, ``latch`` kickback case.
-     - Open. The rework in progress grounds both outputs while trk and ltch overlap. The first-cut comparator in the sources has no such load share and passes ``overdrive_400`` at every corner.
+     - Open. The rework pulls both outputs down and equalises them while trk and ltch overlap; with the converter's clock load the overlap vanished at first, and at ss_cold ``overdrive`` still fails (``doc/attempts/latch.md``). The first-cut comparator in the sources passes ``overdrive_400`` at every corner.
    * - W2
      - One inverter on each StrongARM output puts 0 and 0 on the NAND latch during precharge, so q = qb = 1 at every encclk and every code reads 31.
      - Blocks every converter row
@@ -283,7 +283,7 @@ The amended plan (replica-biased preamplifier loads, the reference centred on a 
      - Wrong decisions at ff_hot and at ff, 1.08 V, 85 C
      - Time c2clk from the clock's other edge or from a bias-tracking delay, and check the window at every corner and crossing.
      - ``latch`` at every corner and the crossing runs.
-     - Open, with the comparator rework.
+     - Open. The rework times c2clk from the falling clock edge, so the first comparator regenerates for half a period at every corner; the StrongARM window and the reset after it make the falling-edge chain too long at ss_cold.
    * - W4
      - R1 of 4.8 kohm is about R0, so the preamplifier network alone filters to about 0.5, and the neighbours' higher common mode lowers the balanced slice's diode current by 12 to 30 %.
      - Blocks ``averaging_ratio``

@@ -67,3 +67,21 @@ In `th` at ss_cold with the input common mode at 0.20 V, the gain fell to 0.942 
 
 ## Array layout failed DRC on its first draw
 The kit's KLayout deck (`run_drc.py`, one thread) reported three slips on the first drawn `preamp_array`: supply columns stopped 0.1 um short of the tie's Metal1 (M1.b), 0.4 um by 0.3 um Metal2 pads were under the minimum area (M2.d), and 2 by 2 Via3 arrays were spaced 0.21 um against 0.22 um (V3.b). `layout/preamp_array.py` now extends the columns, draws larger pads and spaces the vias by the rule, and the deck reports zero errors.
+
+## First comparator kept its last decision through track
+In the reworked first comparator (diodes carrying a twelfth of the current beside replica-biased current sources, not yet in the sources), the latched outputs decayed in track with a time constant of about 0.45 ns, so each decision leaked into the next: in `latch` at tt the comparator decided the same way for +1 mV and -1 mV. A pull-down of both outputs while c1trk and c1ltch overlap, then a series equaliser, clears the state; the fix is kept on the rework.
+
+## First comparator's reset kicked the preamplifier
+Pulling the first comparator's outputs down while the preamplifiers amplified put up to 15 mV on the preamplifier outputs through the input pair's gate-drain overlap, with the sign of the last decision. The rework moves trk's falling edge after the reset, so the kick lands on shorted preamplifier outputs, and adds cross-coupled 7 fF capacitors that turn output steps into common mode.
+
+## Equaliser with unequal gates gave a standing offset
+A two-device equaliser gated by ltch on one side and trk on the other injected its channel charge unequally at release and gave the first comparator a standing offset of about 30 mV at every corner in `latch`. A three-device equaliser with ltch in the middle releases symmetrically; the offset is gone.
+
+## StrongARM precharge kicked the first comparator
+With c2clk high until the next rising edge, the StrongARM's precharge fell just before the first comparator latched, and the side it had discharged kicked its input with the sign of the last decision: a +4.5 mV error at ss_cold in `latch`. The rework ends c2clk when c1trk rises, so the kick lands while the first comparator's outputs are joined.
+
+## Latch bench under-loaded the clock nets
+The three-slice `latch` bench passed at every corner (swing 0.32, 0.30 and 0.36 V at tt, ss_cold and ff_hot) while `overdrive` on the whole converter failed 16 of 16 decisions at tt: 39 slices' steering, pull-down and equaliser gates slowed c1trk and c1ltch to 0.3 to 0.4 ns edges, and the overlap that resets the first comparator vanished. Eight inv_16 per phase and a 190 ps overlap then passed `overdrive` at tt and ff_hot. The bench needs the other slices' clock load; a version with 36 first comparators as load did not finish within 10 minutes. Open.
+
+## Falling-edge chain too long at ss_cold
+With the StrongARM's window (190 ps delay cell) and the reset overlap (190 ps) in series after the falling clock edge, at ss_cold trk fell 0.06 ns after the next rising edge, leaving the preamplifiers 0.56 ns to amplify, and `overdrive` at ss_cold decided 16 of 16 wrong. Open; the rework is kept off the sources until it passes `overdrive`, `sine_lf` and `latch` at every corner.
