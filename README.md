@@ -94,7 +94,7 @@ Each ngspice run takes one core. The times are wall-clock times of single runs o
 | `th` and `latch` | 2 to 6 s | 6 |
 | `array` on the extracted array, with DRC, LVS and extraction | 1.1 min for the whole `signoff run signoff/preamp_array.toml` | 3 |
 
-The whole `bash .ci/run` of this source took 19.1 and 23.0 minutes on 8 cores in two runs on clean clones. Its CPU time was not measured as a total. Adding up the runs in the table gives about 135 CPU minutes (sine benches 50, overdrive 42, thresholds 35, the rest under 10), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+The whole `bash .ci/run` of this source took 19.1 and 23.0 minutes on 8 cores in two runs on clean clones, and 24.6 minutes in a third run on a clean clone with the same circuits (the documents commit that records the comparator rework). Its CPU time was not measured as a total. Adding up the runs in the table gives about 135 CPU minutes (sine benches 50, overdrive 42, thresholds 35, the rest under 10), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 

@@ -9,3 +9,5 @@ The rows `latch_swing`, `latch_errors` and `latch_equal` judge the first and sec
 | 3 | eight inv_16 on c1trk and c1ltch, 190 ps reset overlap, overdrive input moved 0.35 ns after each clock edge | not finished (bench with 36 first comparators as clock load ran over 10 minutes) | not finished | 0 / 16 / 0 |
 
 Analysis: the three-slice bench under-loads the clock nets, so attempt 2's latch figures do not describe the converter. In the converter the serial steps after the falling clock edge (StrongARM decision, reset overlap, gate delays of the wide clock drivers) take about 1.3 ns at ss_cold, so the track-and-holds sample just after the next rising edge and the preamplifiers have 0.56 ns. Next: a bench whose clock nets carry the whole array's gates, and a shorter falling-edge chain at ss_cold (a faster StrongARM input stage, or the reset pulse from its own gate rather than the overlap of two wide phases).
+
+The rework at attempt 3 is kept as `doc/attempts/latch_rework.patch`, a diff against the sources (`git apply doc/attempts/latch_rework.patch`); nothing in the build or CI reads it.
