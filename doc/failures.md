@@ -69,6 +69,8 @@ In `th` at ss_cold with the input common mode at 0.20 V, the gain fell to 0.942 
 The kit's KLayout deck (`run_drc.py`, one thread) reported three slips on the first drawn `preamp_array`: supply columns stopped 0.1 um short of the tie's Metal1 (M1.b), 0.4 um by 0.3 um Metal2 pads were under the minimum area (M2.d), and 2 by 2 Via3 arrays were spaced 0.21 um against 0.22 um (V3.b). `layout/preamp_array.py` now extends the columns, draws larger pads and spaces the vias by the rule, and the deck reports zero errors.
 
 ## First comparator kept its last decision through track
+This note and the eight after it come from the comparator rework, which is not in the sources (`doc/attempts/latch_rework.patch`). Their figures are from the schematic at nominal matching, from `signoff sim signoff/tokavel.toml latch --corner CORNER --samples 0` or the same with `overdrive`, run on the rework.
+
 In the reworked first comparator (diodes carrying a twelfth of the current beside replica-biased current sources, not yet in the sources), the latched outputs decayed in track with a time constant of about 0.45 ns, so each decision leaked into the next: in `latch` at tt the comparator decided the same way for +1 mV and -1 mV. A pull-down of both outputs while c1trk and c1ltch overlap, then a series equaliser, clears the state; the fix is kept on the rework.
 
 ## First comparator's reset kicked the preamplifier
@@ -85,3 +87,18 @@ The three-slice `latch` bench passed at every corner (swing 0.32, 0.30 and 0.36 
 
 ## Falling-edge chain too long at ss_cold
 With the StrongARM's window (190 ps delay cell) and the reset overlap (190 ps) in series after the falling clock edge, at ss_cold trk fell 0.06 ns after the next rising edge, leaving the preamplifiers 0.56 ns to amplify, and `overdrive` at ss_cold decided 16 of 16 wrong. Open; the rework is kept off the sources until it passes `overdrive`, `sine_lf` and `latch` at every corner.
+
+## Latch bench samples could not be exact through the track-and-holds
+With the real track-and-holds in the reworked `latch` bench, a full-scale step followed by a return to 1 mV within one track phase left the held value 4.7 mV off at tt, so the sample was not the 1 mV the rows judge. The reworked bench drives the held-signal bus from an ideal source through 50 ohm, with the step gated by trk, so each sample is exact and the step still arrives at the trk edge.
+
+## Latch bench changed the sample before the preamplifiers were reset
+The first reworked `latch` bench changed its sample at the clock edge, before trk rose, so the preamplifiers saw the next sample while the first comparator latched the last one, and every period counted as an error. The sample now appears 0.8 ns after the clock edge, while the preamplifiers are reset.
+
+## SR latch started metastable
+In the reworked `latch` bench at ss_cold, q and qb sat at 0.53 V from the operating point until the first decision, and `latch_equal` read 1 ns. The bench now sets `.ic v(q)=0`, so the latch starts in a defined state.
+
+## Overdrive input moved while the slow corner sampled
+With the rework's later sampling instant, at ss_cold trk fell 0.06 ns after the next rising clock edge, while the `overdrive` input ramped 0 to 100 ps after that edge, so fewer than eight samples of each sign sat near the threshold and the post refused the run. The reworked bench moves its input 0.35 ns after each rising edge; the sampling instant itself is the open failure above.
+
+## Load comparators' inputs wired to nothing
+The first reworked `latch` bench with 36 first comparators as clock load gave their inputs through E sources controlled by v(vdda, vdda), so every load comparator sat exactly balanced and the run stopped with 'timestep too small' at every corner. Plain voltage offsets from a buffered vbpre replaced them; that bench then ran over 10 minutes and did not finish, which stays open.
