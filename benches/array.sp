@@ -12,7 +12,7 @@
 vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
-ibias bsup ibias 100u
+ibias bsup vbn 100u
 .include reference.inc
 
 * held inputs at the follower's level, through about its output resistance
@@ -27,7 +27,7 @@ rsn srcn thn {rsource}
 vrstb rstb 0 {vdd}
 
 * bias, ladder and the array
-xbias ibias tap20 vbn vbp vbpre vdda vss bias
+xbias vbn tap20 vbp vbpre vbpc vdda vss bias
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tap32
 + tap33 tap34 tap35 tap36 tap37 tap38 tap39 vss ladder

@@ -1,74 +1,108 @@
-* Tokavel comparator latch, centre slice between neighbours of the other sign
+* Tokavel comparator latch: the mid-scale slice between its neighbours
+* The slices take taps 19 to 21 of the real ladder and the clocks come from the real clock
+* generator. The held signal is an ideal source through 50 ohm into the held-signal bus, so each
+* sample is exact. Samples alternate +1 mV and -1 mV. For the first four periods the signal sits
+* at each sample; after that, at every trk edge it steps to the full scale opposite to the sample
+* that the first comparator is then regenerating, as a 190 MHz input does, and returns to the
+* next sample 1 ns after the clock edge, before the hold.
 .include ../ip/bias.sp
+.include ../ip/th.sp
+.include ../ip/ladder.sp
 .include ../ip/preamp.sp
 .include ../ip/comp1.sp
 .include ../ip/comp2.sp
 .include ../ip/clkgen.sp
 
-.param fclk=4e8 vref=0.647
+.param fclk=4e8 vcm=0.21 vspan=0.487 rref=2 fs=0.4 step=1m
 
-* supplies
+* supplies and references
 vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
-ibias bsup ibias 100u
+ibias bsup vbn 100u
+.include reference.inc
 
-* clock through 50 ohm, starting high
+* clock through 50 ohm, starting high; rising edges at whole periods
 vclk clksrc 0 pulse({vdd} 0 {0.5/fclk} 50p 50p {0.5/fclk - 50p} {1/fclk})
 rclk clksrc clk 50
 
-* centre input alternates +-1 mV after each latch edge, neighbours sit one LSB above and below
-vin vin 0 pulse(1m -1m {1/fclk + 0.3n} 50p 50p {1/fclk - 50p} {2/fclk})
-vref ref 0 {vref}
-ecp inc ref vin 0 1
-vlo inl inc 25m
-vhi inh inc -25m
-rcp inc inp 50
-rlo inl inld 50
-rhi inh inhd 50
+* held differential signal: each sample appears 0.8 ns after its clock edge, while the preamplifiers
+* are reset, as the track-and-holds pass it; quiet for four periods, then a full-scale step at each
+* trk edge, of the sign of the coming sample and so opposite to the one being regenerated
+vq vq 0 pulse({step} {-step} {1/fclk + 0.8n} 20p 20p {1/fclk - 20p} {2/fclk})
+vs vs 0 pulse(1 -1 {1/fclk} 20p 20p {1/fclk - 20p} {2/fclk})
+vk vk 0 pwl(0 0 {4/fclk} 0 {4/fclk + 20p} 1)
+bd vd 0 v = v(vq) + v(vk) * v(vs) * (fs - step)
++ * 0.5 * (1 + tanh((v(trk) - 0.6) / 0.03))
++ * (1 - min(1, max(0, (time - floor(time * fclk) / fclk - 1n) / 0.1n)))
+esp srcp refmid vd 0 0.5
+esn srcn refmid vd 0 -0.5
+rsp srcp thp 50
+rsn srcn thn 50
 
-* clocks and bias
-xbias ibias ref vbn vbp vbpre vdda vss bias
-xclk clk trk trkb rstb c1trk c1ltch c2clk encclk vdda vss clkgen
+* clocks, bias and the ladder
+xbias vbn tap20 vbp vbpre vbpc vdda vss bias
+xclk clk trk trkb rstb c1trk c1ltch c1eqb c2clk encclk vdda vss clkgen
+xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
++ tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 vss ladder
+vlo tap19 reflo 0
+vmid tap20 refmid 0
+vhi tap21 refhi 0
 
-* three preamplifier slices with averaging resistors
-xp1 inld ref ref ref p1p p1n rstb vbn vbpre vdda vss preamp
-xp2 inp ref ref ref p2p p2n rstb vbn vbpre vdda vss preamp
-xp3 inhd ref ref ref p3p p3n rstb vbn vbpre vdda vss preamp
-xrp12 p1p p2p vss rppd w=1u l=6u
-xrn12 p1n p2n vss rppd w=1u l=6u
-xrp23 p2p p3p vss rppd w=1u l=6u
-xrn23 p2n p3n vss rppd w=1u l=6u
+* the held-signal bus with the other 36 slices' pair gates, estimated: 36 x 23 fF + 120 fF a side
+cthp thp vss 0.95p
+cthn thn vss 0.95p
 
-* three first-comparator slices with averaging resistors
-xc1 p1p p1n c1p1 c1n1 c1trk c1ltch vbn vdda vss comp1
-xc2 p2p p2n c1p c1n c1trk c1ltch vbn vdda vss comp1
-xc3 p3p p3n c1p3 c1n3 c1trk c1ltch vbn vdda vss comp1
-xrq12 c1p1 c1p vss rppd w=0.5u l=18u
-xrr12 c1n1 c1n vss rppd w=0.5u l=18u
-xrq23 c1p c1p3 vss rppd w=0.5u l=18u
-xrr23 c1n c1n3 vss rppd w=0.5u l=18u
+* slices 15, 16 and 17 (preamplifiers, first comparators and the arrays' averaging resistors)
+.include latch_network.inc
 
-* second comparator of the centre slice and its encoder load, estimated
-xs2 c1p c1n q qb c2clk vdda vss comp2
+* second comparator of the centre slice, its encoder load, and the clock wires with the gates of
+* the other slices' preamplifier resets and StrongARMs and the track-and-holds' switches,
+* estimated from the gate capacitance tables (0.8 fF/um at L = 0.13 um), each with 60 fF of wire
+xs2 cmidp cmidn q qb c2clk vdda vss comp2
 cwq q vss 5f
 cwenc encclk vss 10f
+cwtrk trk vss 125f
+cwtrkb trkb vss 95f
+cwrstb rstb vss 290f
+cwc1trk c1trk vss 60f
+cwc1ltch c1ltch vss 60f
+cwc1eqb c1eqb vss 60f
+cwc2clk c2clk vss 300f
 
-.tran 5p {6/fclk}
+* inputs of the other first comparators, one LSB of preamplifier output either way
+eloadc loadc 0 vbpre 0 1
+vloadhi loadhi loadc 0.075
+vloadlo loadlo loadc -0.075
+
+* the SR latch starts in a defined state
+.ic v(q)=0
+
+* ngspice's own sparse solver: with KLU this network (36 load comparators regenerating on
+* isolated outputs) took 189 s for the first 0.5 ns at tt, with Sparse 1.7 s
+.options sparse
+.tran 5p {12/fclk}
 
 .control
 set num_threads=1
+save v(c1trk) v(c1ltch) v(c1eqb) v(c2clk) v(trk) v(cmidp) v(cmidn) v(q) v(qb) v(vdda) v(vd) v(thp) v(thn)
 run
+let c1trk = v(c1trk)
 let c1ltch = v(c1ltch)
+let c1eqb = v(c1eqb)
 let c2clk = v(c2clk)
-let c1p = v(c1p)
-let c1n = v(c1n)
+let trk = v(trk)
+let c1p = v(cmidp)
+let c1n = v(cmidn)
 let q = v(q)
 let qb = v(qb)
 let vdda = v(vdda)
+let vd = v(vd)
+let held = v(thp) - v(thn)
 set wr_singlescale
 set wr_vecnames
-wrdata latch.txt c1ltch c2clk c1p c1n q qb vdda
+wrdata latch.txt c1trk c1ltch c1eqb c2clk trk c1p c1n q qb vdda vd held
 echo latch: record written
 .endc
 .end

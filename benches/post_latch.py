@@ -20,7 +20,7 @@ def main(post):
     table = read_table(path, ["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
     post.progress(f"{len(table)} time points, period {period * 1e9:g} ns")
 
-    # The input alternates sign every period, positive in even periods
+    # Samples alternate sign, positive in even periods; the latch edge in period m takes sample m - 1
     def expected(time):
         return 1 if int(np.floor(time / period)) % 2 == 1 else -1
 
@@ -28,6 +28,7 @@ def main(post):
     post.progress(f"{result['decisions']} latch periods judged")
     post.figure("strobe_swing_v", result["swing_v"])
     post.figure("regeneration_ps", result["regeneration_s"] * 1e12)
+    post.figure("regeneration_tau_ps", result["tau_s"] * 1e12)
     post.figure("errors", result["errors"])
     post.figure("equal_ps", result["equal_s"] * 1e12)
 

@@ -6,7 +6,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tokavel.measure import Post, read_table, slice_thresholds, threshold_figures
+from tokavel.measure import (Post, read_table, slice_thresholds, threshold_figures,
+                             values_at_crossings)
+
+# Preamplifier diode loads read at their slices' own crossings (review V3)
+DIODES = {f"d{k}{side}": f"a{k}" for k in (1, 16, 31) for side in "pn"}
 
 
 def main(post):
@@ -30,6 +34,13 @@ def main(post):
     for name in ("sigma_ratio", "avg_sigma_mv", "raw_sigma_mv", "shift1_lsb",
                  "shift31_lsb", "slope1_ratio", "slope31_ratio", "step_mv", "gain_error_pct"):
         post.figure(name, figures[name])
+
+    # Diode-load currents of slices 1, 16 and 31, both extremes
+    currents = values_at_crossings(table, DIODES)
+    post.progress("diode currents at the crossings in uA: "
+                  + " ".join(f"{name} {value * 1e6:.2f}" for name, value in currents.items()))
+    post.figure("diode_ua", max(currents.values()) * 1e6)
+    post.figure("diode_ua", min(currents.values()) * 1e6)
 
 
 if __name__ == "__main__":

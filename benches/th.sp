@@ -14,7 +14,7 @@
 vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
-ibias bsup ibias 100u
+ibias bsup vbn 100u
 .include reference.inc
 
 * differential input through 50 ohm
@@ -31,7 +31,7 @@ vtrkb trkb 0 0
 vrstb rstb 0 {vdd}
 
 * track-and-hold loaded by the preamplifier array
-xbias ibias tap20 vbn vbp vbpre vdda vss bias
+xbias vbn tap20 vbp vbpre vbpc vdda vss bias
 xthp vinp thp trk trkb vbp vdda vss th
 xthn vinn thn trk trkb vbp vdda vss th
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15

@@ -15,7 +15,7 @@
 vdda vdda 0 {vdd}
 vss vss 0 0
 vbsup bsup 0 {vdd}
-ibias bsup ibias 100u
+ibias bsup vbn 100u
 .include reference.inc
 
 * differential input through 50 ohm
@@ -32,9 +32,10 @@ vtrkb trkb 0 0
 vrstb rstb 0 {vdd}
 vc1trk c1trk 0 {vdd}
 vc1ltch c1ltch 0 0
+vc1eqb c1eqb 0 {vdd}
 
 * converter front end
-xbias ibias tap20 vbn vbp vbpre vdda vss bias
+xbias vbn tap20 vbp vbpre vbpc vdda vss bias
 xthp vinp thp trk trkb vbp vdda vss th
 xthn vinn thn trk trkb vbp vdda vss th
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
@@ -63,7 +64,7 @@ xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 
 + c1p_15 c1n_15 c1p_16 c1n_16 c1p_17 c1n_17 c1p_18 c1n_18 c1p_19 c1n_19 c1p_20 c1n_20
 + c1p_21 c1n_21 c1p_22 c1n_22 c1p_23 c1n_23 c1p_24 c1n_24 c1p_25 c1n_25 c1p_26 c1n_26
 + c1p_27 c1n_27 c1p_28 c1n_28 c1p_29 c1n_29 c1p_30 c1n_30 c1p_31 c1n_31 c1p_32 c1n_32
-+ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch vbn vdda vss comp1_array
++ c1p_33 c1n_33 c1p_34 c1n_34 c1p_35 c1n_35 c1trk c1ltch c1eqb vbn vbpc vdda vss comp1_array
 
 * unaveraged reference slices on the same ladder
 .include reference_array.inc
@@ -74,6 +75,8 @@ cwthn thn vss 120f
 
 .control
 set num_threads=1
+* diode-load currents of slices 1, 16 and 31 (review V3), read at each slice's own crossing
+save all @n.xpre.xs1.xdp.nsg13_lv_pmos[ids] @n.xpre.xs1.xdn.nsg13_lv_pmos[ids] @n.xpre.xs16.xdp.nsg13_lv_pmos[ids] @n.xpre.xs16.xdn.nsg13_lv_pmos[ids] @n.xpre.xs31.xdp.nsg13_lv_pmos[ids] @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
 dc vd -0.45 0.45 0.005
 let vd = v(vd)
 let a1 = v(c1p_1) - v(c1n_1)
@@ -140,7 +143,13 @@ let u30 = v(rc1p_30) - v(rc1n_30)
 let u31 = v(rc1p_31) - v(rc1n_31)
 set wr_singlescale
 set wr_vecnames
-wrdata thresholds.txt vd a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31
+let d1p = @n.xpre.xs1.xdp.nsg13_lv_pmos[ids]
+let d1n = @n.xpre.xs1.xdn.nsg13_lv_pmos[ids]
+let d16p = @n.xpre.xs16.xdp.nsg13_lv_pmos[ids]
+let d16n = @n.xpre.xs16.xdn.nsg13_lv_pmos[ids]
+let d31p = @n.xpre.xs31.xdp.nsg13_lv_pmos[ids]
+let d31n = @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
+wrdata thresholds.txt vd d1p d1n d16p d16n d31p d31n a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31
 echo thresholds: sweep written
 .endc
 .end

@@ -1,19 +1,13 @@
 * Bias generator
-.subckt bias ibias vmid vbn vbp vbpre vdda vss
+* vbn is the node of the diode that takes the bench's 100 uA itself, so no mirror chain
+* stands between the reference current and the tails.
+.subckt bias vbn vmid vbp vbpre vbpc vdda vss
 
-* input diode
-xin ibias ibias vss vss sg13_lv_nmos w=12u l=1u ng=2      ; 100 uA from the bench, gm/ID 8 at L 1 (tables)
-
-* mirror to the pMOS diode
-xmp pb ibias vss vss sg13_lv_nmos w=12u l=1u ng=2         ; copies the input, 100 uA
-xdp pb pb vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10      ; 1 uA/um, gm/ID 15, Vsg 0.45 V tt and 0.51 V ss_cold (tables)
-
-* pMOS mirror back to the nMOS rail diode
-xmn vbn pb vdda vdda sg13_lv_pmos w=100u l=0.5u ng=10     ; 100 uA, same density as xdp
-xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 2 uA/um, gm/ID 18, so every tail needs only about 0.12 V
+* input diode, the nMOS rail
+xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA at 2 uA/um, gm/ID 18, so every tail needs only about 0.12 V
 
 * track-and-hold current-source bias
-xmq vbp ibias vss vss sg13_lv_nmos w=12u l=1u ng=2        ; 100 uA
+xmq vbp vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA, a copy of the input diode at the same density and L
 xdq vbp vbp vdda vdda sg13_lv_pmos w=140u l=0.5u ng=14    ; 0.71 uA/um, gm/ID 17, so the follower's source keeps saturation at the top at ss_cold
 
 * preamplifier half-slice replica
@@ -25,8 +19,19 @@ xrp2 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u
 xrd vbpre vbpre vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2  ; the slice's diode load
 xrc vbpre vbpre vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15 ; the slice's current source
 
+* first-comparator half-slice replica
+* One side of a first comparator in track at balance: half the tail, the closed steering switch,
+* one input device at the preamplifier output level (vbpre), and that side's diode and current
+* source both wired as diodes, so vbpc gives the comparator's diode its width share at every corner.
+xqt qs vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8         ; half the comparator's tail, 80 uA, the current of one side at balance
+xqs qi vdda qs vss sg13_lv_nmos w=4u l=0.13u              ; half the steering switch, closed as in track
+xqi vbpc vbpre qi vss sg13_lv_nmos w=16u l=0.3u ng=4      ; one input device at the preamplifier output level, 80 uA as at balance
+xqd vbpc vbpc vdda vdda sg13_lv_pmos w=4u l=0.3u          ; the comparator's diode load
+xqc vbpc vbpc vdda vdda sg13_lv_pmos w=44u l=0.3u ng=11   ; the comparator's current source
+
 * rail decoupling
 xcn vbn vss cap_cmim w=20u l=20u                          ; 0.6 pF holds vbn against the comparators' tail kicks
 xcp vdda vbp cap_cmim w=20u l=20u                         ; 0.6 pF, vbp follows vdda
 xcr vdda vbpre cap_cmim w=20u l=20u                       ; 0.6 pF against the kick of 78 current sources' Cgd
+xcc vdda vbpc cap_cmim w=20u l=20u                        ; 0.6 pF against the kick of 78 comparator loads' Cgd at each latch edge
 .ends bias

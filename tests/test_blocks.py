@@ -95,7 +95,28 @@ def test_latch_known_swing_and_regeneration(tmp_path):
     # swing at 0.5 ns is 1 mV e^2 = 7.39 mV, 0.1 V is reached after ln(100)/4e9 = 1.151 ns
     assert result["swing_v"] == pytest.approx(1e-3 * np.exp(2.0), rel=0.02)
     assert result["regeneration_s"] == pytest.approx(np.log(100) / 4e9, abs=10e-12)
+    assert result["tau_s"] == pytest.approx(1 / 4e9, rel=0.03)
     assert result["errors"] == 0
+
+
+@pytest.mark.parametrize("growths", [(4e9, 2e9), (2e9, 4e9)])
+def test_regeneration_tau_takes_the_slowest_period(growths):
+    print(f"latch: time constants 1/{growths[0]:g} and 1/{growths[1]:g} s, slowest kept")
+    time = np.arange(0.0, 3e-9, 2e-12)
+    taus = []
+    for growth in growths:
+        from tokavel.blocks import regeneration_tau
+        taus.append(regeneration_tau(time, 1e-3 * np.exp(growth * time)))
+    assert taus[0] == pytest.approx(1 / growths[0], rel=0.03)
+    assert max(taus) == pytest.approx(0.5e-9, rel=0.03)
+
+
+def test_regeneration_tau_ignores_a_large_start():
+    print("latch: a swing that starts above 30 mV gives no time constant")
+    from tokavel.blocks import regeneration_tau
+    time = np.arange(0.0, 2e-9, 2e-12)
+    assert regeneration_tau(time, 0.05 * np.exp(4e9 * time)) is None
+    assert regeneration_tau(time, -1e-3 * np.exp(4e9 * time)) == pytest.approx(0.25e-9, rel=0.03)
 
 
 def test_latch_swapped_sign_is_negative(tmp_path):

@@ -24,10 +24,20 @@ def offsets(seed, sigma):
     return np.random.default_rng(seed).normal(0.0, sigma, 31)
 
 
-def write_sweep(path, averaged, unaveraged, gains, vd=None):
+# Diode currents at the crossings of slices 1, 16 and 31 (p and n sides), unequal and in no order
+DIODE_UA = {"d1p": 9.1, "d1n": 6.2, "d16p": 7.3, "d16n": 11.8, "d31p": 8.4, "d31n": 5.9}
+
+
+def write_sweep(path, averaged, unaveraged, gains, vd=None, diodes=DIODE_UA):
     vd = sweep() if vd is None else vd
     names = ["v-sweep", "vd"]
     columns = [vd * 1.001, vd]
+    for name, value in diodes.items():
+        # linear in vd, so the current at the crossing is the only value that reads as DIODE_UA
+        k = int(name[1:-1])
+        slope = 40e-6 if name.endswith("p") else -40e-6
+        names.append(name)
+        columns.append(value * 1e-6 + slope * (vd - averaged[k - 1]))
     for prefix, thresholds in (("a", averaged), ("u", unaveraged)):
         for k in range(31):
             names.append(f"{prefix}{k + 1}")
@@ -165,6 +175,31 @@ def test_post_thresholds(tmp_path):
     for name in ("sigma_ratio", "avg_sigma_mv", "raw_sigma_mv", "shift31_lsb",
                  "slope1_ratio", "slope31_ratio", "step_mv"):
         assert found[name] == pytest.approx([expected[name]], rel=1e-3), name
+    assert found["diode_ua"] == pytest.approx([11.8, 5.9], abs=0.01)
+
+
+def test_diode_currents_either_order(tmp_path):
+    print("test_thresholds: the extremes do not depend on which slice holds them")
+    averaged = ideal_thresholds() + offsets(6, 2e-3)
+    swapped = {"d1p": 12.5, "d1n": 9.0, "d16p": 4.4, "d16n": 9.0, "d31p": 9.0, "d31n": 9.0}
+    write_sweep(tmp_path / "thresholds.txt", averaged, averaged + 1e-3, np.full(31, 50.0),
+                diodes=swapped)
+    result = run_post(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert figures(result.stdout)["diode_ua"] == pytest.approx([12.5, 4.4], abs=0.01)
+
+
+def test_diode_current_missing(tmp_path):
+    averaged = ideal_thresholds()
+    partial = {"d1p": 9.0, "d1n": 9.0, "d16p": 9.0, "d16n": 9.0, "d31p": 9.0}
+    write_sweep(tmp_path / "thresholds.txt", averaged, averaged + 1e-3, np.full(31, 50.0),
+                diodes=partial)
+    result = run_post(tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "d31n" in result.stderr
+    assert "diode_ua" not in result.stdout
 
 
 def test_post_thresholds_garbled(tmp_path):

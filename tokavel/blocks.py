@@ -39,11 +39,30 @@ def _equal_intervals(time, first, second, level):
     return longest
 
 
+def regeneration_tau(time, swing, low=0.03, high=0.12):
+    """Exponential time constant of a growing swing, from its crossings of low and high.
+
+    Returns None when the swing already exceeds low at the first point, since its
+    growth then says nothing about regeneration from a small input."""
+    size = np.abs(np.asarray(swing, dtype=float))
+    if size[0] >= low:
+        return None
+    first = crossings(time, size, low, rising=True)
+    second = crossings(time, size, high, rising=True)
+    if first.size == 0 or second.size == 0:
+        return None
+    second = second[second > first[0]]
+    if second.size == 0:
+        return None
+    return float((second[0] - first[0]) / np.log(high / low))
+
+
 def latch_figures(table, expected_sign, settle=0.1):
     """First- and second-comparator figures of one slice over several periods.
 
     expected_sign(t) gives +1 or -1, the sign that the slice must decide for the
-    sample latched at the c1ltch edge at time t.
+    sample latched at the c1ltch edge at time t. The regeneration time constant is
+    the largest over the periods that start below 30 mV.
     """
     table.require(["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
     time = table.scale
@@ -56,7 +75,7 @@ def latch_figures(table, expected_sign, settle=0.1):
 
     # Pair each latch edge with the strobe after it
     falls = logic_edges(table, "c1ltch", rising=False)
-    swings, regeneration, errors = [], [], 0
+    swings, regeneration, taus, errors = [], [], [], 0
     for start in latches:
         later = strobes[strobes > start]
         ends = falls[falls > start]
@@ -74,6 +93,9 @@ def latch_figures(table, expected_sign, settle=0.1):
             raise MeasureError(
                 f"{table.path}: the latch at {start * 1e9:.3f} ns never reaches {settle:g} V")
         regeneration.append(reached[0] - start)
+        tau = regeneration_tau(time[window], swing[window])
+        if tau is not None:
+            taus.append(tau)
 
         # Decision, read just before the next latch edge
         following = latches[latches > start]
@@ -83,6 +105,8 @@ def latch_figures(table, expected_sign, settle=0.1):
             errors += int(q != (sign > 0))
     if not swings:
         raise MeasureError(f"{table.path}: no latch edge is followed by a strobe")
+    if not taus:
+        raise MeasureError(f"{table.path}: no latch period grows from below 30 mV to 120 mV")
 
     # Check q and qb after the first decision
     first = strobes[0]
@@ -91,6 +115,7 @@ def latch_figures(table, expected_sign, settle=0.1):
     return {
         "swing_v": float(min(swings)),
         "regeneration_s": float(max(regeneration)),
+        "tau_s": float(max(taus)),
         "errors": errors,
         "equal_s": float(equal),
         "decisions": len(swings),

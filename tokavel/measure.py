@@ -14,7 +14,7 @@ from .spectrum import dynamic_figures, spectrum
 from .tables import MeasureError, Table, read_table, write_table
 from .thresholds import (LSB, SLICES, dnl_inl, endpoint_residuals,
                          ideal_thresholds, slice_thresholds, threshold_figures,
-                         zero_crossing)
+                         values_at_crossings, zero_crossing)
 
 FIGURE_NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 

@@ -77,6 +77,23 @@ def slice_thresholds(table, prefix, count=SLICES):
     return thresholds, slopes
 
 
+def values_at_crossings(table, pairs):
+    """Columns read where their slices' outputs cross zero.
+
+    pairs maps each quantity column to the output column of its slice, for
+    example {"d16p": "a16"}; each value is interpolated linearly in vd at that
+    slice's own threshold.
+    """
+    table.require(["vd", *pairs, *pairs.values()])
+    vd = table["vd"]
+    order = np.argsort(vd)
+    values = {}
+    for name, output in pairs.items():
+        threshold, _ = zero_crossing(vd, table[output], output)
+        values[name] = float(np.interp(threshold, vd[order], table[name][order]))
+    return values
+
+
 def endpoint_residuals(thresholds):
     """Distances of thresholds from their endpoint line (volts) and its step."""
     thresholds = np.asarray(thresholds, dtype=float)

@@ -48,7 +48,7 @@ In `overdrive`, with 10 um reset switches, the reset phase rose over 1 ns and c1
 The first `latch` bench switched its input at the clock's rising edge, while the preamplifier was still amplifying, and both neighbours sat on the other side of the centre slice, so it reported wrong decisions that the converter does not make. The input now changes 0.3 ns after the edge, after trk and rstb, and the neighbours sit one LSB above and below, as in the array.
 
 ## StrongARM decides against a small input at ff_hot
-In `latch` at ff_hot the second comparator decided against a 9 mV first-comparator input in two of five periods. Its outputs drive the NAND latch directly, and the latch's input load depends on the state it holds. This is not fixed yet and stands in `signoff/pending` under `latch_errors`. Inverters between the StrongARM and the latch, or a later c2clk, are the candidates.
+In `latch` at ff_hot the second comparator decided against a 9 mV first-comparator input in two of five periods. Its outputs drive the NAND latch directly, and the latch's input load depends on the state it holds. Two inverters on each StrongARM output now drive the NAND latch, so each output sees one fixed load, and c2clk rises at the falling clock edge, after half a period of regeneration; `latch` gives no wrong decision at any corner.
 
 ## Co-simulated encoder voided a converter run
 A 190.625 MHz run of `sine_hf` at ss_cold printed 72 'time reversal' errors from the Icarus shim, and the sign-off tool voided the run. d_cosim cannot abandon a time step that ngspice rejects after Icarus has advanced. The converter benches now run the encoder as XSPICE gates that `scripts/encoder_xspice.py` writes from a Yosys synthesis of the RTL, with every delay set, and ngspice rolls those back. `sine_lf` and `sine_hf` at ss_cold then finish with no error.
@@ -69,24 +69,24 @@ In `th` at ss_cold with the input common mode at 0.20 V, the gain fell to 0.942 
 The kit's KLayout deck (`run_drc.py`, one thread) reported three slips on the first drawn `preamp_array`: supply columns stopped 0.1 um short of the tie's Metal1 (M1.b), 0.4 um by 0.3 um Metal2 pads were under the minimum area (M2.d), and 2 by 2 Via3 arrays were spaced 0.21 um against 0.22 um (V3.b). `layout/preamp_array.py` now extends the columns, draws larger pads and spaces the vias by the rule, and the deck reports zero errors.
 
 ## First comparator kept its last decision through track
-This note and the eight after it come from the comparator rework, which is not in the sources (`doc/attempts/latch_rework.patch`). Their figures are from the schematic at nominal matching, from `signoff sim signoff/tokavel.toml latch --corner CORNER --samples 0` or the same with `overdrive`, run on the rework.
+This note and the ones after it come from the comparator rework (`doc/attempts/latch.md`), which is now in the sources. Their figures are from the schematic at nominal matching, from `signoff sim signoff/tokavel.toml latch --corner CORNER --samples 0` or the same with `overdrive`, run on the state of the rework that each note describes.
 
-In the reworked first comparator (diodes carrying a twelfth of the current beside replica-biased current sources, not yet in the sources), the latched outputs decayed in track with a time constant of about 0.45 ns, so each decision leaked into the next: in `latch` at tt the comparator decided the same way for +1 mV and -1 mV. A pull-down of both outputs while c1trk and c1ltch overlap, then a series equaliser, clears the state; the fix is kept on the rework.
+In the reworked first comparator (diodes carrying a twelfth of the current beside replica-biased current sources, not yet in the sources), the latched outputs decayed in track with a time constant of about 0.45 ns, so each decision leaked into the next: in `latch` at tt the comparator decided the same way for +1 mV and -1 mV. A pull-down of both outputs while c1trk and c1ltch overlap, then a series equaliser, cleared the state in the three-slice bench; under the whole array's clock load that overlap vanished (see 'Overlap reset lost under the array's clock load'), and a pMOS equaliser on its own pulse, c1eqb, now clears it.
 
 ## First comparator's reset kicked the preamplifier
-Pulling the first comparator's outputs down while the preamplifiers amplified put up to 15 mV on the preamplifier outputs through the input pair's gate-drain overlap, with the sign of the last decision. The rework moves trk's falling edge after the reset, so the kick lands on shorted preamplifier outputs, and adds cross-coupled 7 fF capacitors that turn output steps into common mode.
+Pulling the first comparator's outputs down while the preamplifiers amplified put up to 15 mV on the preamplifier outputs through the input pair's gate-drain overlap, with the sign of the last decision. The rework first moved trk's falling edge after the reset, so the kick landed on shorted preamplifier outputs, and added 7 fF neutralisation capacitors that turn output steps into common mode. That put the sampling instant at the end of a long chain (see 'Falling-edge chain too long at ss_cold'). The pull-down is now gone: the pMOS equaliser only joins the outputs, the neutralisation capacitors stay, and trk falls at the clock edge; `latch`, whose preamplifiers amplify while the equaliser works, gives no wrong decision at any corner.
 
 ## Equaliser with unequal gates gave a standing offset
-A two-device equaliser gated by ltch on one side and trk on the other injected its channel charge unequally at release and gave the first comparator a standing offset of about 30 mV at every corner in `latch`. A three-device equaliser with ltch in the middle releases symmetrically; the offset is gone.
+A two-device equaliser gated by ltch on one side and trk on the other injected its channel charge unequally at release and gave the first comparator a standing offset of about 30 mV at every corner in `latch`. A three-device equaliser with ltch in the middle released symmetrically and the offset went. The single pMOS equaliser that replaced it is symmetric by construction, one device between the two outputs.
 
 ## StrongARM precharge kicked the first comparator
-With c2clk high until the next rising edge, the StrongARM's precharge fell just before the first comparator latched, and the side it had discharged kicked its input with the sign of the last decision: a +4.5 mV error at ss_cold in `latch`. The rework ends c2clk when c1trk rises, so the kick lands while the first comparator's outputs are joined.
+With c2clk high until the next rising edge, the StrongARM's precharge fell just before the first comparator latched, and the side it had discharged kicked its input with the sign of the last decision: a +4.5 mV error at ss_cold in `latch`. c2clk now falls with clkd, as c1trk rises and the equaliser pulse starts, so the kick lands while the first comparator's outputs are being joined.
 
 ## Latch bench under-loaded the clock nets
-The three-slice `latch` bench passed at every corner (swing 0.32, 0.30 and 0.36 V at tt, ss_cold and ff_hot) while `overdrive` on the whole converter failed 16 of 16 decisions at tt: 39 slices' steering, pull-down and equaliser gates slowed c1trk and c1ltch to 0.3 to 0.4 ns edges, and the overlap that resets the first comparator vanished. Eight inv_16 per phase and a 190 ps overlap then passed `overdrive` at tt and ff_hot. The bench needs the other slices' clock load; a version with 36 first comparators as load did not finish within 10 minutes. Open.
+The three-slice `latch` bench passed at every corner (swing 0.32, 0.30 and 0.36 V at tt, ss_cold and ff_hot) while `overdrive` on the whole converter failed 16 of 16 decisions at tt: 39 slices' steering, pull-down and equaliser gates slowed c1trk and c1ltch to 0.3 to 0.4 ns edges, and the overlap that resets the first comparator vanished. Eight inv_16 per phase and a 190 ps overlap then passed `overdrive` at tt and ff_hot. The bench now carries the other 36 first comparators as two instances of 18 (`m=`) on the same clock nets, written by `ip/generate.py` (see 'Latch bench stalled under KLU' for how it was made to finish).
 
 ## Falling-edge chain too long at ss_cold
-With the StrongARM's window (190 ps delay cell) and the reset overlap (190 ps) in series after the falling clock edge, at ss_cold trk fell 0.06 ns after the next rising edge, leaving the preamplifiers 0.56 ns to amplify, and `overdrive` at ss_cold decided 16 of 16 wrong. Open; the rework is kept off the sources until it passes `overdrive`, `sine_lf` and `latch` at every corner.
+With the StrongARM's window (190 ps delay cell) and the reset overlap (190 ps) in series after the falling clock edge, at ss_cold trk fell 0.06 ns after the next rising edge, leaving the preamplifiers 0.56 ns to amplify, and `overdrive` at ss_cold decided 16 of 16 wrong. Fixed: trk now falls through two gates from the buffered clock (a NAND of the clock and its delayed copy), independent of the first comparator's phases, so the preamplifiers amplify for nearly half a period; the first comparator's reset follows the StrongARM's window while the preamplifiers already amplify. `overdrive` then gives no wrong decision at tt, ss_cold and ff_hot, at 400 and at 500 MS/s.
 
 ## Latch bench samples could not be exact through the track-and-holds
 With the real track-and-holds in the reworked `latch` bench, a full-scale step followed by a return to 1 mV within one track phase left the held value 4.7 mV off at tt, so the sample was not the 1 mV the rows judge. The reworked bench drives the held-signal bus from an ideal source through 50 ohm, with the step gated by trk, so each sample is exact and the step still arrives at the trk edge.
@@ -101,4 +101,17 @@ In the reworked `latch` bench at ss_cold, q and qb sat at 0.53 V from the operat
 With the rework's later sampling instant, at ss_cold trk fell 0.06 ns after the next rising clock edge, while the `overdrive` input ramped 0 to 100 ps after that edge, so fewer than eight samples of each sign sat near the threshold and the post refused the run. The reworked bench moves its input 0.35 ns after each rising edge; the sampling instant itself is the open failure above.
 
 ## Load comparators' inputs wired to nothing
-The first reworked `latch` bench with 36 first comparators as clock load gave their inputs through E sources controlled by v(vdda, vdda), so every load comparator sat exactly balanced and the run stopped with 'timestep too small' at every corner. Plain voltage offsets from a buffered vbpre replaced them; that bench then ran over 10 minutes and did not finish, which stays open.
+The first reworked `latch` bench with 36 first comparators as clock load gave their inputs through E sources controlled by v(vdda, vdda), so every load comparator sat exactly balanced and the run stopped with 'timestep too small' at every corner. Plain voltage offsets from a buffered vbpre replaced them; that bench then ran over 10 minutes and did not finish (see the next note).
+
+## Latch bench stalled under KLU
+With the 36 load comparators on the clock nets, `latch` did not finish within 10 minutes at any corner. A copy of its deck took 189 s for the first 0.5 ns at tt with KLU, 1.7 s with ngspice's Sparse solver, and 2.9 s with KLU when the loads were one comparator each rather than `m=18`; the load comparators regenerate on isolated outputs. The `latch` deck now selects Sparse in its own options, and the whole bench runs in about 2.5 minutes.
+
+## Overlap reset lost under the array's clock load
+With the whole array's clock load in `latch`, the overlap of c1trk and c1ltch that pulled the first comparator's outputs down and joined them was about 100 ps between 50 % points with 150 ps edges, so at tt the outputs still stood 108 mV apart after it and decayed with a time constant of about 0.45 ns; every period decided the same way (5 errors at each corner). The pull-down and the three-device equaliser are replaced by one 12 um by 0.13 um pMOS between the outputs, gated by its own active-low pulse c1eqb from clkd's fall to clke's fall, while the latch pair is off.
+
+## Equaliser pulse eaten by its drivers
+The first c1eqb pulse spanned one 200 ps delay gate and passed a slow NOR output and four gates; in a copy of `latch` at tt it reached only 0.70 V, then 0.25 V for about 100 ps, and left 126 mV between the outputs. The pulse now spans a dlygate4sd3 (370 ps at tt in the delay table), starts from clkd through an inv_2 rather than from the NOR, and the NOR that starts c1trk drives one inv_8 only. In `latch` the outputs then part by the sign of each 1 mV sample at every corner.
+
+## Clock drivers with a fan-out of eight
+Each first-comparator phase went through one inv_16 into eight inv_16, a fan-out of eight at the inner stage and about 0.4 ns from clkd to c1trk at tt in `latch`. With the pull-down gone each phase carries about 0.7 pF, and an inv_8 into three inv_16 gives a fan-out near five at each stage.
+
