@@ -1,10 +1,11 @@
 * Tokavel comparator latch: the mid-scale slice between its neighbours
 * The slices take taps 19 to 21 of the real ladder and the clocks come from the real clock
 * generator. The held signal is an ideal source through 50 ohm into the held-signal bus, so each
-* sample is exact. Samples alternate +1 mV and -1 mV. For the first four periods the signal sits
-* at each sample; after that, at every trk edge it steps to the full scale opposite to the sample
-* that the first comparator is then regenerating, as a 190 MHz input does, and returns to the
-* next sample 1 ns after the clock edge, before the hold.
+* sample is exact. Samples alternate +1 and -1 mV, or with repeat=1 run +1, +1, -1, -1 mV, so
+* that each sign also follows itself. For the first four
+* periods the signal sits at each sample; after that, at every trk edge it steps to the full scale
+* opposite to the sample that the first comparator is then regenerating, as a 190 MHz input
+* does, and returns to the next sample 1 ns after the clock edge, before the hold.
 .include ../ip/bias.sp
 .include ../ip/th.sp
 .include ../ip/ladder.sp
@@ -13,7 +14,7 @@
 .include ../ip/comp2.sp
 .include ../ip/clkgen.sp
 
-.param fclk=4e8 vcm=0.21 vspan=0.487 rref=2 fs=0.4 step=1m
+.param fclk=4e8 vcm=0.21 vspan=0.487 rref=2 fs=0.4 step=1m repeat=0
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -28,9 +29,9 @@ rclk clksrc clk 50
 
 * held differential signal: each sample appears 0.8 ns after its clock edge, while the preamplifiers
 * are reset, as the track-and-holds pass it; quiet for four periods, then a full-scale step at each
-* trk edge, of the sign of the coming sample and so opposite to the one being regenerated
-vq vq 0 pulse({step} {-step} {1/fclk + 0.8n} 20p 20p {1/fclk - 20p} {2/fclk})
-vs vs 0 pulse(1 -1 {1/fclk} 20p 20p {1/fclk - 20p} {2/fclk})
+* trk edge, opposite to the sample being regenerated
+vq vq 0 pulse({step} {-step} {(1 + repeat)/fclk + 0.8n} 20p 20p {(1 + repeat)/fclk - 20p} {(2 + 2*repeat)/fclk})
+vs vs 0 pulse(1 -1 {1/fclk} 20p 20p {(1 + repeat)/fclk - 20p} {(2 + 2*repeat)/fclk})
 vk vk 0 pwl(0 0 {4/fclk} 0 {4/fclk + 20p} 1)
 bd vd 0 v = v(vq) + v(vk) * v(vs) * (fs - step)
 + * 0.5 * (1 + tanh((v(trk) - 0.6) / 0.03))

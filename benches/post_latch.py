@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tokavel.blocks import latch_figures
-from tokavel.measure import Post, read_table
+from tokavel.measure import MeasureError, Post, read_table
 
 
 def main(post):
@@ -20,9 +20,16 @@ def main(post):
     table = read_table(path, ["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
     post.progress(f"{len(table)} time points, period {period * 1e9:g} ns")
 
-    # Samples alternate sign, positive in even periods; the latch edge in period m takes sample m - 1
+    # Samples come in runs of 1 + repeat of each sign, positive first; the latch edge in
+    # period m takes sample m - 1
+    repeat = post.parameter("SIGNOFF_REPEAT", 0.0)
+    if repeat not in (0.0, 1.0):
+        raise MeasureError(f"repeat must be 0 or 1, not {repeat:g}")
+    run = 1 + int(repeat)
+
     def expected(time):
-        return 1 if int(np.floor(time / period)) % 2 == 1 else -1
+        sample = int(np.floor(time / period)) - 1
+        return 1 if (sample // run) % 2 == 0 else -1
 
     result = latch_figures(table, expected)
     post.progress(f"{result['decisions']} latch periods judged")

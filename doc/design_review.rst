@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and twice more when the design changed it: once when the encoder registered its thermometer input first, and once when the preamplifier reset, the clock generator and the first comparator were reworked. Each reviewer had only the specification and the plan, and worked concrete cases by hand. The tables below keep every finding, the fix taken or the reason for none, and the bench or test that covers it. Figures are from the schematic unless a row says otherwise, and each names its bench; ``signoff sim signoff/tokavel.toml BENCH --corner CORNER`` reproduces it.
+The plan was reviewed before design, and again each time the design changed it: when the encoder registered its thermometer input first, when the preamplifier reset, the clock generator and the first comparator were reworked, for the slice rework, and for the equaliser and clock rework. The first cut itself was reviewed on its netlists and waveforms. Each plan reviewer had only the specification and the plan, and worked concrete cases by hand. The tables below keep every finding, the fix taken or the reason for none, and the bench or test that covers it. Figures are from the schematic unless a row says otherwise, and each names its bench; ``signoff sim signoff/tokavel.toml BENCH --corner CORNER`` reproduces it.
 
 Plan review
 -----------
@@ -213,19 +213,19 @@ The first cut was reviewed on its netlists and its waveforms at every corner. Th
      - Blocks the latch rows
      - Diode loads carry a fixed small share beside parallel current sources biased from a replica (vbpc), the latch pair is sized against that load, and c2clk is placed after the regeneration.
      - ``latch`` at every corner, rows ``latch_swing`` and the printed ``regeneration_tau_ps``.
-     - Open. The first-cut comparator is still in place (11 mV at c2clk at tt). The rework (replica-biased loads on vbpc, output pull-down and equaliser, c2clk at the falling clock edge) reached 0.32, 0.30 and 0.36 V at the c2clk edge with a regeneration time constant of 212, 259 and 215 ps in the three-slice ``latch`` bench, but failed ``overdrive`` at ss_cold in the converter, so it is not in the sources (``doc/attempts/latch.md``).
+     - Met on the schematic. Diode loads at a twelfth of the current beside replica-biased sources, a 12 um by 0.3 um latch pair, a pMOS equaliser on its own pulse c1eqb at the start of track, and c2clk at the falling clock edge give 0.49, 0.40 and 0.44 V at the c2clk edge with a regeneration time constant of 176, 205 and 194 ps at tt, ss_cold and ff_hot (``latch``, the whole array's clock load, ``doc/attempts/latch.md``).
    * - V2
      - The StrongARM's input level at ss_cold left its pair nearly off, and at ff_hot the NAND latch loaded its outputs by the state it held.
      - Blocks the latch rows
      - The first comparator's output level is raised by V1, and two inverters on each StrongARM output drive the NAND latch, so each output sees one fixed load and the latch keeps its active-low inputs.
      - ``latch`` at every corner, rows ``latch_errors`` and ``latch_equal``.
-     - Open, as V1. In the rework, two inverters on each StrongARM output and a 4 um StrongARM pair gave no wrong decision and 95 ps or less of equal outputs at every corner in the three-slice ``latch`` bench; not in the sources.
+     - Met on the schematic. Two inverters on each StrongARM output and a 4 um StrongARM pair give no wrong decision and at most 55, 95 and 40 ps of equal outputs at tt, ss_cold and ff_hot in ``latch``.
    * - V3
      - The preamplifier's diode current was the difference of two mirrors: 4.1 uA at tt, 0.08 uA at ss_cold, 16.8 uA at ff_hot.
      - Blocks the threshold rows at ff_hot
      - The current sources take vbpre from a replica half-slice whose diode and current source are both wired as diodes, so the share is a width ratio.
-     - Operating point of ``thresholds`` at every corner, slices 1, 16 and 31 at their own thresholds.
-     - Share fixed by the replica. At the crossings of slices 1, 16 and 31 the diode carries 6.7 to 8.0 uA at tt, 5.6 to 6.3 uA at ss_cold and 7.9 to 10.2 uA at ff_hot, so not yet within 25 % of one value, because the vbn mirror chain gives 104 to 120 uA for 100 uA.
+     - ``thresholds`` prints ``diode_ua``, the diode-load currents of slices 1, 16 and 31 read at their own crossings, held by the project row ``preamp_diode_current`` to 7.05 to 11.75 uA (the 9.4 uA planned, 12 of 102 um of an 80 uA node, plus or minus 25 %).
+     - Open. The bias block's vbn is now the input diode itself, with no mirror chain. The diode carries 6.6 to 7.4 uA at tt, 5.7 to 6.2 uA at ss_cold and 8.1 to 9.1 uA at ff_hot (``thresholds``). An operating point of slice 16 at ss_cold shows why: the neighbours' common mode sits 7 mV higher, because the diode load is square-law, so the two 4.8 kohm resistors bring 2.9 uA into the node that the diode would otherwise carry, and the tails give 72 uA rather than 80 uA because their drains sit lower than the bias diode's. The row stands in ``signoff/pending``.
    * - V4
      - The threshold step moved with corner (24.51, 23.85 and 25.31 mV), from the standing offset between the follower's level and the fixed ladder midpoint.
      - Costs code-error margin
@@ -237,13 +237,13 @@ The first cut was reviewed on its netlists and its waveforms at every corner. Th
      - Wrong decisions at 190 MHz
      - Fast regeneration (V1), kickback neutralisation and a reset of the first comparator's outputs.
      - ``latch`` kickback case at every corner.
-     - Open. The rework's ``latch`` bench steps the held signal at each trk edge to the full scale opposite to the sample being regenerated, with trk rising 190 ps after c1ltch; no wrong decision at any corner there. Not in the sources.
+     - Met on the schematic for the case named here: with the opposite full scale at each trk edge, no wrong decision at any corner in ``latch``. The harder case of X3 below, where a sample follows a step of the other sign than its own, is a listed miss at ss_cold.
    * - V6
      - The latch bench's averaging resistors were not the array's.
      - The latch figures described another circuit
      - ``ip/generate.py`` writes the bench's three-slice network from the same constants as the arrays.
      - Reading ``benches/latch_network.inc`` against ``ip/preamp_array.sp`` and ``ip/comp1_array.sp``.
-     - Open in the sources. The rework's ``ip/generate.py`` writes the bench's three-slice network from the arrays' constants; not in the sources.
+     - Fixed. ``ip/generate.py`` writes the bench's three-slice network from the arrays' constants, and the other 36 first comparators as the clock nets' load.
    * - V7
      - d_cosim voided a 190.625 MHz run at ss_cold with 72 time-reversal errors.
      - Sign-off runs fail at random
@@ -271,25 +271,25 @@ The amended plan (replica-biased preamplifier loads, the reference centred on a 
      - Blocks overdrive and sine rows
      - Ground or equalise the outputs at the start of track.
      - ``overdrive`` at every corner, ``latch`` kickback case.
-     - Open. The rework pulls both outputs down and equalises them while trk and ltch overlap; with the converter's clock load the overlap vanished at first, and at ss_cold ``overdrive`` still fails (``doc/attempts/latch.md``). The first-cut comparator in the sources passes ``overdrive_400`` at every corner.
+     - Fixed. A pMOS equaliser gated by its own pulse c1eqb joins the outputs at the start of track; ``overdrive`` gives no wrong decision at any corner at 400 and 500 MS/s, and ``latch`` none at any corner.
    * - W2
      - One inverter on each StrongARM output puts 0 and 0 on the NAND latch during precharge, so q = qb = 1 at every encclk and every code reads 31.
      - Blocks every converter row
      - Two inverters on each output, which keep the latch's active-low inputs, or a NOR latch.
      - ``latch`` rows ``latch_errors`` and ``latch_equal``, and every sine bench.
-     - Open. The rework uses two inverters on each output.
+     - Fixed. Two inverters on each output keep the latch's active-low inputs; ``latch`` and every sine bench run correctly at every corner.
    * - W3
      - A c2clk delay placed just after the regeneration at ss_cold fires at 0.35 to 0.47 ns at ff_hot, while the fixed bias current makes the regeneration slowest there (0.76 to 0.83 ns).
      - Wrong decisions at ff_hot and at ff, 1.08 V, 85 C
      - Time c2clk from the clock's other edge or from a bias-tracking delay, and check the window at every corner and crossing.
      - ``latch`` at every corner and the crossing runs.
-     - Open. The rework times c2clk from the falling clock edge, so the first comparator regenerates for half a period at every corner; the StrongARM window and the reset after it make the falling-edge chain too long at ss_cold.
+     - Fixed. c2clk rises at the falling clock edge and the sampling instant no longer waits on the StrongARM or the reset: trk falls 0.23, 0.35 and 0.17 ns after the falling edge at tt, ss_cold and ff_hot, and ``overdrive`` passes at every corner. The crossing runs are in ``doc/crossings.md``.
    * - W4
      - R1 of 4.8 kohm is about R0, so the preamplifier network alone filters to about 0.5, and the neighbours' higher common mode lowers the balanced slice's diode current by 12 to 30 %.
      - Blocks ``averaging_ratio``
      - A stronger network with eight dummies a side, or a budgeted first-comparator network.
      - ``thresholds`` over 20 seeds at every corner, the operating point of V3.
-     - Open. The ratio is 0.47, 0.46 and 0.53 at tt, ss_cold and ff_hot in the CI run, and ``threshold_inl`` reaches 0.55 LSB at ff_hot (``doc/attempts/averaging_ratio.md``).
+     - Met on the schematic. With the reworked first comparator, whose loads carry a twelfth of the current, its network filters more: over 20 seeds the ratio is 0.469, 0.487 and 0.483 and ``threshold_inl`` spans -0.34 to 0.30, -0.38 to 0.32 and -0.33 to 0.32 LSB at tt, ss_cold and ff_hot (``thresholds --samples 20``). The margin to 0.5 is small.
    * - W5
      - The reference rule moves the tracking buffer into the user's system, and its replica's power is not counted.
      - Compliance
@@ -298,3 +298,69 @@ The amended plan (replica-biased preamplifier loads, the reference centred on a 
      - Fixed in the documents. A fixed midpoint costs about 0.5 LSB of full-scale error, which is stated.
 
 Checked and found sound by the reviewer: the preamplifier stack at ss_cold and at the crossings, the replica levels at every corner and crossing, the DC action of the reference rule, the follower's gain (marginal at ss_cold), the preamplifier reset, the power, and the encoder's timing margin.
+
+Review of the equaliser and clock rework
+----------------------------------------
+
+When the overlap reset of the first comparator was replaced by a pMOS equaliser on its own pulse c1eqb, and trk was taken straight from the clock's falling edge, the amended plan was reviewed by one reviewer who had only the specification and a short plan of the comparators and clock phases, with the latch, overdrive and operating-point figures measured at the three corners. The figures in the failing cases are the reviewer's hand estimates, unless the state names a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - X1
+     - No static level of clk gives a DC sweep through the converter: with clk high the preamplifier outputs are shorted and the first comparator latched, with clk low the hold node floats.
+     - Blocks the threshold rows
+     - Drive the phase nets of the arrays from sources in the DC bench, not from the clock generator.
+     - ``thresholds`` at every corner: 31 crossings about 25 mV apart.
+     - Not a fault of the sources. ``thresholds`` holds trk and rstb high, c1trk high, c1ltch low and c1eqb high from sources, and finds 31 crossings with a step of 24.75, 25.03 and 24.57 mV at tt, ss_cold and ff_hot.
+   * - X2
+     - The first comparator's diode carries a small difference of two large currents (2.5, 1.0 and 5.3 uA measured at balance against 6.7 uA planned), so with source mismatch of about 1 uA some sides at ss_cold carry no diode current and their common mode is set by history. The 80 um tail is near triode at ss_cold (124 uA against 160 uA).
+     - Puts DNL, INL and overdrive over mismatch at risk
+     - A larger diode share or longer current sources, and more headroom for the tail at ss_cold.
+     - An operating point over 20 seeds at every corner that prints the smallest diode current and the tail's Vds less Vdsat.
+     - Open, in ``signoff/pending`` as ``comp1_load_share``. Over 20 seeds the threshold rows are met at every corner (``thresholds --samples 20``), and ``overdrive`` passes at nominal matching; the minimum over mismatch is not printed yet.
+   * - X3
+     - When c1trk rises, the input pair turns on with its drains 0.5 V apart while the preamplifiers already amplify, so part of the kick survives to the next decision. An alternating +1, -1 mV pattern hides the part that favours the opposite of the last decision.
+     - Wrong decisions on small inputs after large steps
+     - Start the equaliser before the input pair turns on, and test same-sign pairs.
+     - ``latch`` with ``repeat=1`` (samples +1, +1, -1, -1 mV, the opposite full scale at each trk edge), row ``latch_repeat_errors``.
+     - Open at ss_cold, in ``signoff/pending``. The row has no wrong decision at tt and ff_hot and 3 of 10 at ss_cold. The waveforms show that the dominant cause is the preamplifier's pMOS reset, which at the 0.61 V output level of ss_cold leaves 205 mV of the full-scale step during reset and 15 mV at the sampling instant, rather than the first comparator's kick. The preamplifier is frozen by the drawn array, so a stronger reset waits for the next layout revision.
+   * - X4
+     - The first comparator's track window is half a period less two delay gates, so it shrinks as the gates slow; at 500 MS/s it closes about 17 % beyond ss_cold's delays.
+     - Stretch row at 500 MS/s
+     - A shorter equaliser pulse, or one that starts earlier.
+     - ``overdrive`` at 500 MS/s at every corner, and the crossing runs.
+     - Open. ``overdrive_500`` has no wrong decision at tt, ss_cold and ff_hot. In the crossing runs c1eqb ends 127 ps after the next rising edge at ss, 1.08 V, 85 C and 57 ps after it at ss with bcs passives, still before c1trk falls (``doc/crossings.md``).
+   * - X5
+     - c1trk falls only about 0.16 ns before rstb shorts the preamplifier outputs at tt, and the two nets have different loads, so a far steering switch might still conduct when the outputs collapse.
+     - Wrong decisions on small inputs
+     - Delay trk's rise by one more gate if the margin is under 50 ps.
+     - ``latch`` waveforms at every corner and crossing.
+     - Margin measured in ``latch``: c1ltch rises 0.30, 0.45 and 0.22 ns and trk 0.46, 0.69 and 0.35 ns after the rising edge at tt, ss_cold and ff_hot, so 130 ps or more at the three corners. The wire RC of the drawn nets is not in the bench.
+   * - X6
+     - The 31 StrongARMs fire 0.05 to 0.09 ns after the sampling edge, and their current burst can couple into the held value through the supplies.
+     - Sine rows and SNDR
+     - Delay c2clk by one or two gates, or separate the StrongARM supply.
+     - A sine bench with supply and ground impedance.
+     - Not run. The benches use ideal supplies, which this review names as a limit of them.
+   * - X7
+     - The threshold rows are judged on DC crossings with the first comparator in track, but decisions follow 1.2 ns of regeneration through the 9.5 kohm links, so the clocked thresholds may differ.
+     - Model agreement and sine rows under mismatch
+     - Compare clocked and DC thresholds over 20 seeds at the worst corner.
+     - The comparator chain offset bench of review R6.
+     - Open, in ``signoff/pending`` as ``comparator_chain_offset``.
+   * - X8
+     - q is unknown from power-up until the first c2clk, and the encoder's flow needs input delays for q.
+     - Reset test and slack rows
+     - Reset the encoder's registers and take the input delays from the measured arrival of ``therm``.
+     - ``encoder_reset``, the encoder's flow.
+     - ``encoder_reset`` is met (0 unknown bits after reset). The input delays wait on the flow, in ``signoff/pending`` as ``encoder_flow_input_delays``.
+
+Checked and found sound by the reviewer: the decoding of c2clk and c1eqb at both clock edges, the break-before-make of the steering at the rising edge, the regeneration time to c2clk (6 to 7 time constants at every corner), the StrongARM's window, offset, memory and kickback, the SR latch and the encoder's sampling of q, the equaliser's charge injection, the polarity and matching of the neutralisation capacitors, and the crossed ring closure.

@@ -28,7 +28,7 @@ xcn outn vbpc vdda vdda sg13_lv_pmos w=44u l=0.3u ng=11
 
 * equaliser: joins the outputs for one delay gate at the start of track, while the latch pair is
 * off and the input pair tracks; a pMOS, so that it is strongly on at the outputs' level
-xeq outp eqb outn vdda sg13_lv_pmos w=12u l=0.13u ng=4     ; about 0.5 kohm: the latched 0.45 V falls by e^-7 in 190 ps on 100 fF a side
+xeq outp eqb outn vdda sg13_lv_pmos w=12u l=0.13u ng=4     ; about 0.5 kohm at tt, 1.5 kohm at ss_cold, where the outputs' level leaves it little overdrive
 
 * kickback neutralisation
 xnp inp outp cap_cmim w=2.2u l=2.2u                        ; 7 fF, the input device's gate-drain overlap, so output steps reach the preamplifier as common mode

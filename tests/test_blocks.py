@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from postrun import ROOT, figures, run_script
 from tokavel.blocks import gain_profile, latch_figures
 from tokavel.conversion import overdrive_decisions
 from tokavel.tables import MeasureError, read_table, write_table
@@ -174,3 +175,31 @@ def test_overdrive_skips_samples_on_the_threshold(tmp_path):
     assert np.all(np.abs(result["vd"]) > 1e-3)
     assert result["positive"] > 0 and result["negative"] == 0
     assert result["errors"] == result["positive"]
+
+
+# Latch post script and its sample patterns
+
+POST_LATCH = ROOT / "benches" / "post_latch.py"
+PAIRS = [1, 1, -1, -1, 1, 1, -1, -1]
+ALTERNATING = [1, -1, 1, -1, 1, -1, 1, -1]
+
+
+@pytest.mark.parametrize("signs, repeat, errors", [
+    (PAIRS, "1", 0), (PAIRS, "0", 3), (ALTERNATING, "0", 0), (ALTERNATING, "1", 3)])
+def test_post_latch_patterns(tmp_path, signs, repeat, errors):
+    # the last of the seven latch edges has no later edge to read q before, so six are judged
+    print(f"post_latch: pattern {signs[:4]} judged with repeat={repeat}")
+    latch_table(tmp_path / "latch.txt", signs)
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT=repeat)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert figures(result.stdout)["errors"] == [errors]
+
+
+def test_post_latch_rejects_other_repeat(tmp_path):
+    print("post_latch: repeat other than 0 or 1")
+    latch_table(tmp_path / "latch.txt", PAIRS)
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT="0.5")
+    assert result.returncode != 0
+    assert "repeat must be 0 or 1" in result.stderr
+    assert "errors" not in result.stdout

@@ -20,26 +20,28 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every converter figure below is from the schematic, with estimated wire loads, from one whole `bash .ci/run` on a clean clone of this source (`signoff run signoff/tokavel.toml`). The array figures are from the extracted array, from the `signoff run signoff/preamp_array.toml` of the same CI run. None is from the model, which is not built yet.
+Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (with `--samples 20` for the threshold rows, on the sign-off's fixed seeds). The array figures are from the extracted array, from `signoff run signoff/preamp_array.toml`. None is from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.0 dB | tt | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 18.7 mW | tt | `sine_hf` |
+| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.3 dB | tt | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 20.8 mW | tt | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 | tt, ss_cold, ff_hot | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
-| Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 at tt and ff_hot, 15 at ss_cold | tt, ss_cold, ff_hot | `overdrive` |
-| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.27 to 0.19 LSB at tt, -0.21 to 0.18 LSB at ss_cold, -0.34 to 0.28 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.49 to 0.37 LSB at tt, -0.45 to 0.36 LSB at ss_cold, -0.55 to 0.55 LSB at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
-| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.47 at tt, 0.46 at ss_cold, 0.53 at ff_hot (missed) | tt, ss_cold, ff_hot | `thresholds` |
+| Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
+| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.15 to 0.17 LSB at tt, -0.15 to 0.19 LSB at ss_cold, -0.16 to 0.18 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.34 to 0.30 LSB at tt, -0.38 to 0.32 LSB at ss_cold, -0.33 to 0.32 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.469 at tt, 0.487 at ss_cold, 0.483 at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
 | Array INL at nominal matching, extracted (`array_inl`) | within 0.5 LSB | 0.040 LSB at tt, 0.041 at ss_cold, 0.040 at ff_hot | tt, ss_cold, ff_hot | `array` |
 | Model SNDR rows and the agreement goal | see the limits file | not built | | |
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | `encoder_reset` |
 | Encoder flow rows | see the limits file | not built | | |
 
-The DNL row is met on the schematic array only. The specification judges them on the extracted array, which is drawn and signed off on its own (zero DRC errors, an LVS match of 507 devices, 12.6 pF of extracted wiring capacitance), but the converter benches do not simulate it yet, because a 128-sample `sine_hf` run with the extracted array took 29 minutes on one core against 11 on the schematic (31.4 dB and 18.7 mW at tt). That item stands in `signoff/pending`.
+The threshold rows are met on the schematic array only. The specification judges them on the extracted array, which is drawn and signed off on its own (zero DRC errors, an LVS match of 507 devices, 12.6 pF of extracted wiring capacitance), but the converter benches do not simulate it yet, because a 128-sample `sine_hf` run with the extracted array took 29 minutes on one core against 11 on the schematic, in an earlier state of this source. That item stands in `signoff/pending`.
+
+The comparator rows of the design review hold at every corner on the schematic: in `latch` the first comparator swings 0.49, 0.40 and 0.44 V at the c2clk edge from a 1 mV sample at tt, ss_cold and ff_hot, with no wrong decision, and q and qb are equal for at most 55, 95 and 40 ps. The case where a sample's sign repeats after an opposite full-scale step decides 3 of 10 wrong at ss_cold, and the preamplifier's diode current at the crossings misses its 25 % band at tt and ss_cold. Both stand in `signoff/pending` with their figures, and `doc/crossings.md` records the short benches at five supply, temperature and passive crossings.
 
 ![Layout of the left end of the preamplifier array](doc/preamp_array_layout.png)
 
@@ -47,9 +49,9 @@ The picture shows the left end of the drawn array (four dummy slices and the fir
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of a `signoff sim` run of `sine_hf` at tt of this source, on the schematic, which gave the same 31.0 dB as the CI run, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of a `signoff sim` run of `sine_hf` at tt of this source, on the schematic, which gave 31.3 dB, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
-At ss_cold the 190.625 MHz row is not required, and the 9.375 MHz record gives 29.5 dB of SNDR against 29.0 dB at tt and 28.4 dB at ff_hot. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
+At ss_cold and ff_hot the 190.625 MHz row is not required. There the 190.625 MHz record gives 29.1 and 31.5 dB, and the 9.375 MHz record gives 29.8 dB at ss_cold against 28.3 dB at tt and 28.1 dB at ff_hot. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
 
 ## Sign-off
 
@@ -73,7 +75,7 @@ make test
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current. `make layout` draws the preamplifier array into `build/layout/`, and `make png` redraws its picture.
 
-`make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. Its ss_cold run finished with no simulator error in 13 minutes, on an earlier state of this source (0.7 mA follower, 0.20 V input common mode), with 30.3 dB of SNDR, two missing codes and 2 LSB of largest error. The ff_hot run has not been made yet.
+`make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. The same runs made by `signoff sim signoff/tokavel.toml sine_hf --corner ss_cold` and `--corner ff_hot` on this source finished with no simulator error in 15 and 18 minutes, with 29.1 and 31.5 dB of SNDR, no missing code and 2 LSB of largest error at both corners.
 
 ## Reference and bench settings
 
@@ -81,20 +83,36 @@ The ladder's midpoint must sit at the held common mode of the track-and-hold at 
 
 The benches follow that rule in `benches/reference.inc`: a `th` cell in track, with its own supply and its own 100 uA bias diode, sets the midpoint, and VRT and VRB sit 0.2435 V above and below it through 2 ohm each. The replica's current is drawn from its own supply and is not counted as the converter's power. The input common mode is 0.21 V, through 50 ohm per side, which splits the 1.08 V supply at ss_cold between the follower's current source at the top of a +0.5 dBFS input and the preamplifier tails at slice 1's threshold. The clock is a 50 ohm source with 50 ps edges that starts high, so that the operating point is taken in track. The bias current is 100 uA.
 
+## Clock phases
+
+The clock generator derives every phase from `clk`. The track-and-holds sample at the falling edge, and the preamplifiers then amplify until the next rising edge, where the first comparators latch. The StrongARMs decide at the falling edge on what the first comparators hold, and the encoder registers `therm` at the rising edge. The times below are 50 % points after the clock edge named, from `latch` at each corner on the schematic.
+
+| Phase | Edge | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| c1ltch rises, c1trk falls (first comparator latches) | rising | 0.30 ns | 0.45 ns | 0.22 ns |
+| trk rises (track-and-holds track, preamplifiers reset) | rising | 0.46 ns | 0.69 ns | 0.35 ns |
+| trk falls (sampling instant) | falling | 0.23 ns | 0.35 ns | 0.17 ns |
+| c2clk rises (StrongARMs decide) | falling | 0.28 ns | 0.44 ns | 0.20 ns |
+| c2clk falls, c1trk rises, c1ltch falls | falling | 0.50 to 0.60 ns | 0.76 to 0.92 ns | 0.37 to 0.44 ns |
+| c1eqb low (first comparator's outputs joined) | falling | 0.57 to 0.89 ns | 0.87 to 1.28 ns | 0.43 to 0.70 ns |
+
+At ss_cold the equaliser ends 30 ps after the next rising edge and 0.36 ns before c1trk falls, so the first comparator tracks its preamplifier for about 0.36 ns there.
+
 ## CPU time
 
 Each ngspice run takes one core. The times are wall-clock times of single runs of this source while eight to ten ran side by side on an 8-core machine.
 
 | Bench | Time a run | Runs in `signoff run` |
 |---|---|---|
-| `sine_hf`, 128 samples at tt | 11.1 min | 1 |
-| `sine_lf`, 128 samples | 11 to 14 min | 3 |
-| `overdrive`, 40 periods | about 7 min | 6 |
+| `sine_hf`, 128 samples at tt | 17 min | 1 |
+| `sine_lf`, 128 samples | 15 to 19 min | 3 |
+| `overdrive`, 40 periods | about 8 min | 6 |
 | `thresholds`, DC sweep of both arrays | 20 to 45 s | 63 |
-| `th` and `latch` | 2 to 6 s | 6 |
+| `latch`, 12 periods with the array's clock load | about 1 min | 6, and 3 more for the planted fault |
+| `th` | 2 to 6 s | 3 |
 | `array` on the extracted array, with DRC, LVS and extraction | 1.1 min for the whole `signoff run signoff/preamp_array.toml` | 3 |
 
-The whole `bash .ci/run` of this source took 19.1 and 23.0 minutes on 8 cores in two runs on clean clones, and 24.6 minutes in a third run on a clean clone with the same circuits (the documents commit that records the comparator rework). Its CPU time was not measured as a total. Adding up the runs in the table gives about 135 CPU minutes (sine benches 50, overdrive 42, thresholds 35, the rest under 10), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+The times of the sine, overdrive and latch benches are from this source's `signoff sim` runs, made six to eight side by side on an 8-core machine; the others are from earlier CI runs of this project. Adding up the table gives about 165 CPU minutes (sine benches 70, overdrive 48, thresholds 35, latch 9, the rest under 5), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 8 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 

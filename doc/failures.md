@@ -115,3 +115,9 @@ The first c1eqb pulse spanned one 200 ps delay gate and passed a slow NOR output
 ## Clock drivers with a fan-out of eight
 Each first-comparator phase went through one inv_16 into eight inv_16, a fan-out of eight at the inner stage and about 0.4 ns from clkd to c1trk at tt in `latch`. With the pull-down gone each phase carries about 0.7 pF, and an inv_8 into three inv_16 gives a fan-out near five at each stage.
 
+
+## Same-sign sample after an opposite full-scale step
+With samples of +1, +1, -1, -1 mV and the opposite full scale at each trk edge (`latch` with `repeat=1`), ss_cold decided 3 of 10 samples wrong, each the second of a same-sign pair; the alternating pattern had hidden this, because there the step's residue had the sign of the coming sample. At the 0.61 V output level of ss_cold the preamplifier's 8 um pMOS reset switch has little overdrive, so the outputs still stood 205 mV apart during reset and 15 mV apart when trk fell. Not fixed: the preamplifier is frozen by the drawn array, and the row `latch_repeat_errors` stands in `signoff/pending`.
+
+## Wider equaliser slowed the first comparator
+To clear the memory seen with ss transistors and bcs passives in the crossing runs, a 24 um equaliser with four output drivers on c1eqb was tried in `latch`. The added output capacitance and charge raised the regeneration time constant at ss_cold from 205 to 225 ps and gave one wrong decision there in the alternating pattern, and the ss_bcs case still failed. The 12 um equaliser stays, and the crossing miss stands in `signoff/pending`.
