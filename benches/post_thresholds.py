@@ -9,8 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from tokavel.measure import (Post, read_table, slice_thresholds, threshold_figures,
                              values_at_crossings)
 
-# Preamplifier diode loads read at their slices' own crossings (review V3)
+# Diode loads of the preamplifiers (d) and first comparators (e), read at their slices' own
+# crossings (reviews V3 and X2)
 DIODES = {f"d{k}{side}": f"a{k}" for k in (1, 16, 31) for side in "pn"}
+COMP1_DIODES = {f"e{k}{side}": f"a{k}" for k in (1, 16, 31) for side in "pn"}
 
 
 def main(post):
@@ -41,6 +43,11 @@ def main(post):
                   + " ".join(f"{name} {value * 1e6:.2f}" for name, value in currents.items()))
     post.figure("diode_ua", max(currents.values()) * 1e6)
     post.figure("diode_ua", min(currents.values()) * 1e6)
+    currents = values_at_crossings(table, COMP1_DIODES)
+    post.progress("first-comparator diode currents at the crossings in uA: "
+                  + " ".join(f"{name} {value * 1e6:.2f}" for name, value in currents.items()))
+    post.figure("comp1_diode_ua", max(currents.values()) * 1e6)
+    post.figure("comp1_diode_ua", min(currents.values()) * 1e6)
 
 
 if __name__ == "__main__":

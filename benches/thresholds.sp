@@ -75,8 +75,9 @@ cwthn thn vss 120f
 
 .control
 set num_threads=1
-* diode-load currents of slices 1, 16 and 31 (review V3), read at each slice's own crossing
-save all @n.xpre.xs1.xdp.nsg13_lv_pmos[ids] @n.xpre.xs1.xdn.nsg13_lv_pmos[ids] @n.xpre.xs16.xdp.nsg13_lv_pmos[ids] @n.xpre.xs16.xdn.nsg13_lv_pmos[ids] @n.xpre.xs31.xdp.nsg13_lv_pmos[ids] @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
+* diode-load currents of the preamplifiers and first comparators of slices 1, 16 and 31 (reviews
+* V3 and X2), read at each slice's own crossing
+save all @n.xc1.xs1.xdp.nsg13_lv_pmos[ids] @n.xc1.xs1.xdn.nsg13_lv_pmos[ids] @n.xc1.xs16.xdp.nsg13_lv_pmos[ids] @n.xc1.xs16.xdn.nsg13_lv_pmos[ids] @n.xc1.xs31.xdp.nsg13_lv_pmos[ids] @n.xc1.xs31.xdn.nsg13_lv_pmos[ids] @n.xpre.xs1.xdp.nsg13_lv_pmos[ids] @n.xpre.xs1.xdn.nsg13_lv_pmos[ids] @n.xpre.xs16.xdp.nsg13_lv_pmos[ids] @n.xpre.xs16.xdn.nsg13_lv_pmos[ids] @n.xpre.xs31.xdp.nsg13_lv_pmos[ids] @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
 dc vd -0.45 0.45 0.005
 let vd = v(vd)
 let a1 = v(c1p_1) - v(c1n_1)
@@ -149,7 +150,13 @@ let d16p = @n.xpre.xs16.xdp.nsg13_lv_pmos[ids]
 let d16n = @n.xpre.xs16.xdn.nsg13_lv_pmos[ids]
 let d31p = @n.xpre.xs31.xdp.nsg13_lv_pmos[ids]
 let d31n = @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
-wrdata thresholds.txt vd d1p d1n d16p d16n d31p d31n a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31
+let e1p = @n.xc1.xs1.xdp.nsg13_lv_pmos[ids]
+let e1n = @n.xc1.xs1.xdn.nsg13_lv_pmos[ids]
+let e16p = @n.xc1.xs16.xdp.nsg13_lv_pmos[ids]
+let e16n = @n.xc1.xs16.xdn.nsg13_lv_pmos[ids]
+let e31p = @n.xc1.xs31.xdp.nsg13_lv_pmos[ids]
+let e31n = @n.xc1.xs31.xdn.nsg13_lv_pmos[ids]
+wrdata thresholds.txt vd d1p d1n d16p d16n d31p d31n e1p e1n e16p e16n e31p e31n a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31
 echo thresholds: sweep written
 .endc
 .end

@@ -325,7 +325,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Puts DNL, INL and overdrive over mismatch at risk
      - A larger diode share or longer current sources, and more headroom for the tail at ss_cold.
      - An operating point over 20 seeds at every corner that prints the smallest diode current and the tail's Vds less Vdsat.
-     - Open, in ``signoff/pending`` as ``comp1_load_share``. Over 20 seeds the threshold rows are met at every corner (``thresholds --samples 20``), and ``overdrive`` passes at nominal matching; the minimum over mismatch is not printed yet.
+     - Open, in ``signoff/pending`` as ``comp1_load_share``. ``thresholds`` now prints ``comp1_diode_ua``, the first comparator's diode currents at the crossings of slices 1, 16 and 31. Over 20 seeds at ss_cold they span 0.48 to 1.95 uA, so none of those sides ran dry, and the threshold rows are met at every corner over 20 seeds; the other 33 slices and the tail's Vds are not printed.
    * - X3
      - When c1trk rises, the input pair turns on with its drains 0.5 V apart while the preamplifiers already amplify, so part of the kick survives to the next decision. An alternating +1, -1 mV pattern hides the part that favours the opposite of the last decision.
      - Wrong decisions on small inputs after large steps

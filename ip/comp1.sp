@@ -19,7 +19,7 @@ xs2 sl ltch tail vss sg13_lv_nmos w=8u l=0.13u ng=2
 xt tail vbn vss vss sg13_lv_nmos w=80u l=0.5u ng=16        ; 160 uA at the rail diode's 2 uA/um and L
 
 * shared diode loads
-xdp outp outp vdda vdda sg13_lv_pmos w=4u l=0.3u           ; 4 of 48 um, 6.7 uA of 80 at balance whatever the corner, 0.1 mS
+xdp outp outp vdda vdda sg13_lv_pmos w=4u l=0.3u           ; 4 of 48 um, planned 6.7 uA of 80 at balance; the neighbours' level takes part of it (thresholds prints comp1_diode_ua)
 xdn outn outn vdda vdda sg13_lv_pmos w=4u l=0.3u
 
 * parallel current sources

@@ -25,7 +25,8 @@ def offsets(seed, sigma):
 
 
 # Diode currents at the crossings of slices 1, 16 and 31 (p and n sides), unequal and in no order
-DIODE_UA = {"d1p": 9.1, "d1n": 6.2, "d16p": 7.3, "d16n": 11.8, "d31p": 8.4, "d31n": 5.9}
+DIODE_UA = {"d1p": 9.1, "d1n": 6.2, "d16p": 7.3, "d16n": 11.8, "d31p": 8.4, "d31n": 5.9,
+            "e1p": 2.2, "e1n": 3.1, "e16p": 0.4, "e16n": 2.6, "e31p": 5.5, "e31n": 1.7}
 
 
 def write_sweep(path, averaged, unaveraged, gains, vd=None, diodes=DIODE_UA):
@@ -176,18 +177,21 @@ def test_post_thresholds(tmp_path):
                  "slope1_ratio", "slope31_ratio", "step_mv"):
         assert found[name] == pytest.approx([expected[name]], rel=1e-3), name
     assert found["diode_ua"] == pytest.approx([11.8, 5.9], abs=0.01)
+    assert found["comp1_diode_ua"] == pytest.approx([5.5, 0.4], abs=0.01)
 
 
 def test_diode_currents_either_order(tmp_path):
     print("test_thresholds: the extremes do not depend on which slice holds them")
     averaged = ideal_thresholds() + offsets(6, 2e-3)
-    swapped = {"d1p": 12.5, "d1n": 9.0, "d16p": 4.4, "d16n": 9.0, "d31p": 9.0, "d31n": 9.0}
+    swapped = {"d1p": 12.5, "d1n": 9.0, "d16p": 4.4, "d16n": 9.0, "d31p": 9.0, "d31n": 9.0,
+               "e1p": 1.0, "e1n": 1.0, "e16p": 1.0, "e16n": 1.0, "e31p": 0.2, "e31n": 3.3}
     write_sweep(tmp_path / "thresholds.txt", averaged, averaged + 1e-3, np.full(31, 50.0),
                 diodes=swapped)
     result = run_post(tmp_path)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert figures(result.stdout)["diode_ua"] == pytest.approx([12.5, 4.4], abs=0.01)
+    assert figures(result.stdout)["comp1_diode_ua"] == pytest.approx([3.3, 0.2], abs=0.01)
 
 
 def test_diode_current_missing(tmp_path):
