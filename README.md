@@ -20,7 +20,7 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (with `--samples 20` for the threshold rows, on the sign-off's fixed seeds). The array figures are from the extracted array, from `signoff run signoff/preamp_array.toml`. None is from the model, which is not built yet.
+Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (with `--samples 20` for the threshold rows, on the sign-off's fixed seeds), and the whole `bash .ci/run` of this source on a clean clone gave the same worst figures. The array figures are from the extracted array, from `signoff run signoff/preamp_array.toml` in that CI run. None is from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
@@ -105,14 +105,14 @@ Each ngspice run takes one core. The times are wall-clock times of single runs o
 | Bench | Time a run | Runs in `signoff run` |
 |---|---|---|
 | `sine_hf`, 128 samples at tt | 17 min | 1 |
-| `sine_lf`, 128 samples | 15 to 19 min | 3 |
-| `overdrive`, 40 periods | about 8 min | 6 |
-| `thresholds`, DC sweep of both arrays | 20 to 45 s | 63 |
-| `latch`, 12 periods with the array's clock load | about 1 min | 6, and 3 more for the planted fault |
+| `sine_lf`, 128 samples | 17 to 18 min | 3 |
+| `overdrive`, 40 periods | about 7.3 min | 6 |
+| `thresholds`, DC sweep of both arrays | about 32 s | 63 |
+| `latch`, 12 periods with the array's clock load | about 23 s | 6, and 3 more for the planted fault |
 | `th` | 2 to 6 s | 3 |
 | `array` on the extracted array, with DRC, LVS and extraction | 1.1 min for the whole `signoff run signoff/preamp_array.toml` | 3 |
 
-The times of the sine, overdrive and latch benches are from this source's `signoff sim` runs, made six to eight side by side on an 8-core machine; the others are from earlier CI runs of this project. Adding up the table gives about 165 CPU minutes (sine benches 70, overdrive 48, thresholds 35, latch 9, the rest under 5), under the 180 that let CI end in time on 2 cores. The thresholds sweep takes 20 to 45 s a run against the 15 s planned, and the overdrive run about 8 minutes against 3, because both simulate the whole array of about 1,400 transistors.
+The times are those of the runs in the whole `bash .ci/run` of this source on a clean clone, read from the start and end of each run's log. That CI run took 31.4 minutes on 8 cores, 1.4 minutes over the 30 planned. Its spec check took 29.4 minutes, and four of its runs are 128-sample sines of about 17 minutes each. The runs add up to about 152 CPU minutes (sine benches 70, overdrive 44, thresholds 34, latch and its fault 3.4, the rest under 2), and the builds, tests and layout checks to about 2 more, under the 180 that let CI end in time on 2 cores. The thresholds sweep takes about 32 s a run against the 15 s planned, and the overdrive run about 7 minutes against 3, because both simulate the whole array of about 1,400 transistors.
 
 ## Sources
 
