@@ -8,7 +8,7 @@ xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA at 2 uA/um, g
 
 * track-and-hold current-source bias
 xmq vbp vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA, a copy of the input diode at the same density and L
-xdq vbp vbp vdda vdda sg13_lv_pmos w=280u l=1u ng=28      ; the followers' current-source diode at the sources' L and density (0.36 uA/um)
+xdq vbp vbp vdda vdda sg13_lv_pmos w=140u l=0.5u ng=14    ; 0.71 uA/um, gm/ID 17, so the follower's source keeps saturation at the top at ss_cold
 
 * preamplifier half-slice replica
 * Its load is the slice's diode and current source, both wired as diodes, so vbpre puts a slice

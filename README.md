@@ -20,19 +20,19 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
 
 ## Results
 
-Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (with `--samples 20` for the threshold rows, on the sign-off's fixed seeds), and the whole `bash .ci/run` of this source on a clean clone checked every row. The array figures are from the extracted array, from `signoff run signoff/preamp_array.toml` in that CI run. None is from the model, which is not built yet.
+Every converter figure below is from the schematic, with estimated wire loads, from `signoff sim signoff/tokavel.toml BENCH --corner CORNER` runs of this source (with `--samples 20` for the threshold rows, on the sign-off's fixed seeds), and the whole `bash .ci/run` of this source on a clean clone gave the same worst figures. The array figures are from the extracted array, from `signoff run signoff/preamp_array.toml` in that CI run. None is from the model, which is not built yet.
 
 | Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 30.7 dB | tt | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 20.2 mW | tt | `sine_hf` |
+| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.3 dB | tt | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 20.8 mW | tt | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 | tt, ss_cold, ff_hot | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
 | Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 | tt, ss_cold, ff_hot | `overdrive` |
-| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.15 to 0.17 LSB at tt, -0.15 to 0.18 LSB at ss_cold, -0.16 to 0.18 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.34 to 0.30 LSB at tt, -0.36 to 0.30 LSB at ss_cold, -0.32 to 0.32 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
-| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.464 at tt, 0.471 at ss_cold, 0.476 at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.15 to 0.17 LSB at tt, -0.15 to 0.19 LSB at ss_cold, -0.16 to 0.18 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.34 to 0.30 LSB at tt, -0.38 to 0.32 LSB at ss_cold, -0.33 to 0.32 LSB at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
+| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.469 at tt, 0.487 at ss_cold, 0.483 at ff_hot | tt, ss_cold, ff_hot | `thresholds` |
 | Array INL at nominal matching, extracted (`array_inl`) | within 0.5 LSB | 0.040 LSB at tt, 0.041 at ss_cold, 0.040 at ff_hot | tt, ss_cold, ff_hot | `array` |
 | Model SNDR rows and the agreement goal | see the limits file | not built | | |
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | `encoder_tb` |
@@ -49,9 +49,9 @@ The picture shows the left end of the drawn array (four dummy slices and the fir
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of a `signoff sim` run of `sine_hf` at tt of this source, on the schematic, of the state before the track-and-hold's current source was lengthened, which gave 31.3 dB (the present source gives 30.7 dB), drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of a `signoff sim` run of `sine_hf` at tt of this source, on the schematic, which gave 31.3 dB, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
-At ss_cold and ff_hot the 190.625 MHz row is not required. There the 190.625 MHz record gives 29.1 and 31.5 dB, and the 9.375 MHz record gives 29.5 dB at ss_cold against 28.4 dB at tt and 28.1 dB at ff_hot. The 190.625 MHz figures at ss_cold and ff_hot are from the state before the track-and-hold's current source was lengthened. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
+At ss_cold and ff_hot the 190.625 MHz row is not required. There the 190.625 MHz record gives 29.1 and 31.5 dB, and the 9.375 MHz record gives 29.8 dB at ss_cold against 28.3 dB at tt and 28.1 dB at ff_hot. The rows that are missed stand in `signoff/pending` with their reasons, and `doc/design_review.rst` gives the review case behind each project row.
 
 ## Sign-off
 
@@ -79,7 +79,7 @@ make test
 
 ## Reference and bench settings
 
-The ladder's midpoint must sit at the held common mode of the track-and-hold at every corner, and the span VRT - VRB must be 0.5 V times the follower's gain (0.487 V for a gain of 0.974 at tt). Each preamplifier pair compares one side of the held signal with one tap, so a midpoint that misses the held level is a standing offset in every pair, and unequal tail currents in a slice's two pairs then turn it into threshold error. A fixed midpoint at the typical level gives about 0.5 LSB of full-scale error at ss_cold and ff_hot. Derive the midpoint from a replica of the track-and-hold biased like the signal path, with its input at the input common mode, and drive VRT and VRB from a source of at most 2 ohm that delivers the ladder's 0.5 mA. The replica's level is 0.671 V at tt, 0.720 V at ss_cold and 0.599 V at ff_hot (`th` bench, schematic). The benches keep a span of 0.487 V, set for an earlier follower gain of 0.974; the present gain of 0.982 at tt gives 0.491 V by the rule, and the 0.8 % difference shows in the `gain_error_pct` that `thresholds` prints.
+The ladder's midpoint must sit at the held common mode of the track-and-hold at every corner, and the span VRT - VRB must be 0.5 V times the follower's gain (0.487 V for a gain of 0.974 at tt). Each preamplifier pair compares one side of the held signal with one tap, so a midpoint that misses the held level is a standing offset in every pair, and unequal tail currents in a slice's two pairs then turn it into threshold error. A fixed midpoint at the typical level gives about 0.5 LSB of full-scale error at ss_cold and ff_hot. Derive the midpoint from a replica of the track-and-hold biased like the signal path, with its input at the input common mode, and drive VRT and VRB from a source of at most 2 ohm that delivers the ladder's 0.5 mA. The replica's level is 0.681 V at tt, 0.734 V at ss_cold and 0.606 V at ff_hot (`th` bench, schematic).
 
 The benches follow that rule in `benches/reference.inc`: a `th` cell in track, with its own supply and its own 100 uA bias diode, sets the midpoint, and VRT and VRB sit 0.2435 V above and below it through 2 ohm each. The replica's current is drawn from its own supply and is not counted as the converter's power. The input common mode is 0.21 V, through 50 ohm per side, which splits the 1.08 V supply at ss_cold between the follower's current source at the top of a +0.5 dBFS input and the preamplifier tails at slice 1's threshold. The clock is a 50 ohm source with 50 ps edges that starts high, so that the operating point is taken in track. The bias current is 100 uA.
 

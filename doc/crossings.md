@@ -62,4 +62,3 @@ All fifteen runs completed. The `th` runs took 4 to 5 s, the `thresholds` runs 2
 
 The runs were made on the circuits of this source before the `latch` bench gained its case with repeated signs (`repeat=1`), so the latch rows here are those of the alternating pattern, and the repeated-sign case was not run at the crossings. The misses stand in `signoff/pending`: `crossing_latch_ss_bcs` for the wrong decision at crossing 4, `crossing_th_gain` for the track-and-hold, and `tokavel:spec:preamp_diode_current`, which also misses at the locked corners tt and ss_cold. None of them is yet a project row with an `at` on a corner.
 
-After these runs the track-and-hold's current source was made 980 um by 1 um at 0.35 mA (`doc/attempts/th_gain.md`). `th` then gives gain_min 0.97263 at crossing 1, 0.97685 at crossing 2 and 0.9701 at crossing 4, so th_gain is met at those crossings too; crossings 3 and 5 of `th` and the other benches were not rerun on that change.

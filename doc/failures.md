@@ -121,6 +121,3 @@ With samples of +1, +1, -1, -1 mV and the opposite full scale at each trk edge (
 
 ## Wider equaliser slowed the first comparator
 To clear the memory seen with ss transistors and bcs passives in the crossing runs, a 24 um equaliser with four output drivers on c1eqb was tried in `latch`. The added output capacitance and charge raised the regeneration time constant at ss_cold from 205 to 225 ps and gave one wrong decision there in the alternating pattern, and the ss_bcs case still failed. The 12 um equaliser stays, and the crossing miss stands in `signoff/pending`.
-
-## Follower current source out of saturation at ss_cold
-After vbp was copied from the input diode, `th` at ss_cold gave 0.952 at the ends of a +0.5 dBFS input, because the 0.5 mA source at L 0.5 um left too little Vds at the top of the swing. More current made it worse (0.945 at 0.55 mA). The source is now 980 um by 1 um at 0.35 mA, and the figure is 0.970.

@@ -12,6 +12,5 @@ The gain is limited in two ways at ss_cold. In the middle of the range it is the
 | 2 | as 1, follower 480 um by 0.5 um, common mode 0.21 V | 0.964 | 0.977 | rejected: 240 um2 of follower gate on a 0.6 pF hold capacitor, which the first cut showed drags the held value during hold |
 | Kept | as 1, input common mode 0.21 V | 0.958 | 0.973 | the row stays open |
 | Kept, after the bias rework | as kept, with vbp copied from the input diode rather than through the vbn mirror chain, which had given 4 to 20 % more current | 0.952 | 0.971 | the row stays open |
-| 3, kept | current source 980 um by 1 um at 0.35 mA, bias diode 280 um by 1 um | 0.970 | 0.980 | met |
 
-A gain of 0.97 at the ends needs about 0.98 in the middle, that is a follower with about half the output conductance at the same gate area, or a cascoded current source, for which the 0.68 V budget has no room at ss_cold. Attempt 3 met the row: the current source is 980 um by 1 um at 0.35 mA, from a bias diode of the same L and density, so its output conductance at the top of the swing is about halved and its Vdsat lower. `th` gives 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot, and 0.973 at ss, 1.08 V, 85 C, 0.977 at ff, 1.08 V, 85 C and 0.970 with ss transistors and bcs passives. The margin at ss_cold is 0.0001. With the same source at 0.55, 0.45 and 0.40 mA the figure at ss_cold was 0.945, 0.964 and 0.968, and a 1.5 um source at 0.45 mA gave 0.967. The sine, overdrive and threshold rows stay met (`signoff sim` at every corner, 190.625 MHz SNDR 30.7 dB at tt against 31.3 dB before). The last row is from the CI run of the comparator rework (`th` at ss_cold); the follower's current fell with the bias chain's excess, and the crossing runs put the gain at 0.956 at ss, 1.08 V, 85 C (`doc/crossings.md`). Integrated over the swing, the kept gain profile moves threshold 31 by about 1 mV (0.04 LSB) against a flat gain of 0.973, because the gain falls mainly over the last 50 mV of the swing.
+A gain of 0.97 at the ends needs about 0.98 in the middle, that is a follower with about half the output conductance at the same gate area, or a cascoded current source, for which the 0.68 V budget has no room at ss_cold. A third attempt is still to be made. The last row is from the CI run of the comparator rework (`th` at ss_cold); the follower's current fell with the bias chain's excess, and the crossing runs put the gain at 0.956 at ss, 1.08 V, 85 C (`doc/crossings.md`). Integrated over the swing, the kept gain profile moves threshold 31 by about 1 mV (0.04 LSB) against a flat gain of 0.973, because the gain falls mainly over the last 50 mV of the swing.
