@@ -28,7 +28,7 @@ Before any block was sized, ``sizing/headroom.py`` recomputed the binding stack 
      - A strong-inversion follower with a 0.25 V input common mode needs 1.18 V at ss_cold.
      - Blocks sine rows at ss_cold
      - Follower in moderate inversion, input common mode lowered to 0.15 V by the bench, wide current source.
-     - ``th`` at every corner, row ``th_gain``. The crossing at ss, 1.08 V, 85 C is not run yet.
+     - ``th`` at every corner, row ``th_gain``, and the crossing runs of ``doc/crossings.md`` (0.956 at ss, 1.08 V, 85 C on the schematic).
      - Open at ss_cold
    * - R3
      - A pMOS first comparator with nMOS loads leaves 0.08 V for tail and steering at ss_cold.

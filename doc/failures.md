@@ -121,3 +121,10 @@ With samples of +1, +1, -1, -1 mV and the opposite full scale at each trk edge (
 
 ## Wider equaliser slowed the first comparator
 To clear the memory seen with ss transistors and bcs passives in the crossing runs, a 24 um equaliser with four output drivers on c1eqb was tried in `latch`. The added output capacitance and charge raised the regeneration time constant at ss_cold from 205 to 225 ps and gave one wrong decision there in the alternating pattern, and the ss_bcs case still failed. The 12 um equaliser stays, and the crossing miss stands in `signoff/pending`.
+
+## Track-and-hold gain fell after the bias rework
+When vbp was copied from the input diode rather than through the vbn mirror chain, the followers lost the 4 to 20 % of extra current that the chain had given, and `th` at ss_cold fell from 0.958 to 0.952 at the ends of a +0.5 dBFS input (CI run of the comparator rework, schematic). Not fixed in the sources; `th_gain` stands in `signoff/pending`, and `doc/attempts/th_gain.md` records a third attempt that met the row.
+
+## Planted fault's bench crashed with a longer follower source
+With the followers' current source at 980 um by 1 um and 0.35 mA, the whole `bash .ci/run` met `th_gain` but failed its faults check: under the planted neutralisation fault the first comparator in `latch` at ss_cold never reached 0.1 V, so the post stopped with an error rather than a count of wrong decisions, and an error is not a catch (schematic). The change was taken back. The fix, not yet made, is a latch post that counts a comparator that never regenerates as a wrong decision.
+
