@@ -28,11 +28,11 @@ test: encoder
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Run the whole sign-off
-signoff: all
+signoff: all extract
 	$(SIGNOFF) run $(CONFIG)
 
 # Convert the 190.625 MHz sine at one corner and plot its spectrum
-main: all
+main: all extract
 	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $(CORNER)
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/tokavel.sim.sine_hf/spec/sine_hf/$(CORNER) build/spectrum_$(CORNER).png
 
@@ -43,13 +43,23 @@ SINE_RUNS = $(SINE_CORNERS:%=sine-hf-%)
 
 sine-corners: $(SINE_RUNS)
 
-$(SINE_RUNS): sine-hf-%: all
+$(SINE_RUNS): sine-hf-%: all extract
 	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $* --out build/sine_corners/$*
 
 # Draw the preamplifier array, kit PCells included
-.PHONY: layout png
+.PHONY: layout extract output-load png
 layout:
 	$(PYTHON) layout/preamp_array.py build/layout/preamp_array.gds
+
+# Extract the drawn array and merge each device's fingers for the converter benches
+extract: layout
+	$(SIGNOFF) extract signoff/preamp_array.toml -D merged= preamp_array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/preamp_array.spice build/extracted/preamp_array.merged.spice
+
+# Print slice 16's output capacitance, extracted and schematic, at one corner
+output-load: extract
+	$(SIGNOFF) sim signoff/preamp_array.toml array --corner $(CORNER) --out build/output_load/extracted
+	$(SIGNOFF) sim signoff/preamp_array.toml array --corner $(CORNER) --schematic --out build/output_load/schematic
 
 # Picture of the array's left end for the documents
 png: layout
@@ -59,6 +69,12 @@ png: layout
 # Move slice 31's threshold by 1 % more tail current
 tail-check:
 	$(PYTHON) scripts/tail_sensitivity.py $(CORNER)
+
+# Compare slice 16's clocked threshold with its DC threshold over 20 mismatch samples at ss_cold
+.PHONY: chain-offset
+chain-offset: extract
+	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --samples 20 -j 4 --out build/chain_offset
+	$(PYTHON) benches/post_chain.py --summary build/chain_offset/spec/chain --samples 20
 
 # Check the encoder maps to cells with no latch
 encoder-synth:

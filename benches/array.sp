@@ -5,7 +5,7 @@
 .include ../ip/preamp.sp
 .include ../ip/preamp_array.sp
 
-.param vcm=0.20 vspan=0.487 rref=2 rsource=100
+.param vcm=0.20 vspan=0.491 rref=2 rsource=100
 .option sparse reltol=1e-4
 
 * supplies and references
@@ -25,6 +25,10 @@ rsn srcn thn {rsource}
 
 * reset off
 vrstb rstb 0 {vdd}
+
+* test currents into slice 16's outputs for their capacitance, zero in the sweep
+iloadp 0 prep_16 dc 0 ac 0
+iloadn 0 pren_16 dc 0 ac 0
 
 * bias, ladder and the array
 xbias vbn tap20 vbp vbpre vbpc vdda vss bias
@@ -81,5 +85,17 @@ set wr_singlescale
 set wr_vecnames
 wrdata array.txt vd a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31
 echo array: sweep written
+
+* capacitance of each output of slice 16 at balance, from the imaginary part of its admittance at
+* 1 GHz, where the neighbours behind 4.8 kohm add under 3 %
+alter iloadp acmag=1
+ac lin 1 1e9 1e9
+let capp = imag(1 / v(prep_16)) / 6.2831853e9 * 1e15
+echo "out_cap_ff = $&capp"
+alter iloadp acmag=0
+alter iloadn acmag=1
+ac lin 1 1e9 1e9
+let capn = imag(1 / v(pren_16)) / 6.2831853e9 * 1e15
+echo "out_cap_ff = $&capn"
 .endc
 .end

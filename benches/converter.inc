@@ -12,7 +12,7 @@
 .include ../ip/tokavel.sp
 .include encoder_xspice.inc
 
-.param vcm=0.21 vspan=0.487 rref=2 fclk=4e8
+.param vcm=0.21 vspan=0.491 rref=2 fclk=4e8
 
 * supplies and references
 vdda vdda 0 {vdd}

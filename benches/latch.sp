@@ -14,7 +14,7 @@
 .include ../ip/comp2.sp
 .include ../ip/clkgen.sp
 
-.param fclk=4e8 vcm=0.21 vspan=0.487 rref=2 fs=0.4 step=1m repeat=0
+.param fclk=4e8 vcm=0.21 vspan=0.491 rref=2 fs=0.4 step=1m repeat=0
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -58,6 +58,9 @@ cthn thn vss 0.95p
 * slices 15, 16 and 17 (preamplifiers, first comparators and the arrays' averaging resistors)
 .include latch_network.inc
 
+* The slices carry no added output load: with its dummy fingers listed, the schematic slice's
+* output is within 1 fF of the extracted array's (the array bench's out_cap_ff, both ways)
+
 * second comparator of the centre slice, its encoder load, and the clock wires with the gates of
 * the other slices' preamplifier resets and StrongARMs and the track-and-holds' switches,
 * estimated from the gate capacitance tables (0.8 fF/um at L = 0.13 um), each with 60 fF of wire
@@ -88,6 +91,7 @@ vloadlo loadlo loadc -0.075
 .control
 set num_threads=1
 save v(c1trk) v(c1ltch) v(c1eqb) v(c2clk) v(trk) v(cmidp) v(cmidn) v(q) v(qb) v(vdda) v(vd) v(thp) v(thn)
+save v(clk) v(rstb) v(pmidp) v(pmidn)
 run
 let c1trk = v(c1trk)
 let c1ltch = v(c1ltch)
@@ -101,9 +105,13 @@ let qb = v(qb)
 let vdda = v(vdda)
 let vd = v(vd)
 let held = v(thp) - v(thn)
+let clk = v(clk)
+let rstb = v(rstb)
+let pmidp = v(pmidp)
+let pmidn = v(pmidn)
 set wr_singlescale
 set wr_vecnames
-wrdata latch.txt c1trk c1ltch c1eqb c2clk trk c1p c1n q qb vdda vd held
+wrdata latch.txt clk c1trk c1ltch c1eqb c2clk trk rstb c1p c1n q qb vdda vd held pmidp pmidn
 echo latch: record written
 .endc
 .end

@@ -8,7 +8,7 @@ vrefsup refsup 0 {vdd}
 vrefcm refcm 0 {vcm}
 rrefin refcm refin 50
 irefb refbp 0 100u
-xrefd refbp refbp refsup refsup sg13_lv_pmos w=140u l=0.5u ng=14
+xrefd refbp refbp refsup refsup sg13_lv_pmos w=280u l=1u ng=28
 xrefth refin refmid refsup 0 refbp refsup 0 th
 
 * top and bottom, through the reference's own output resistance

@@ -5,7 +5,7 @@
 .include ../ip/preamp.sp
 .include ../ip/preamp_array.sp
 
-.param vcm=0.21 vspan=0.487 rref=2
+.param vcm=0.21 vspan=0.491 rref=2
 
 * KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
 .option sparse reltol=1e-4

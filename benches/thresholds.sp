@@ -7,7 +7,7 @@
 .include ../ip/comp1.sp
 .include ../ip/comp1_array.sp
 
-.param vcm=0.21 vspan=0.487 rref=2
+.param vcm=0.21 vspan=0.491 rref=2
 * KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
 .option sparse reltol=1e-4
 
@@ -73,11 +73,32 @@ xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 
 cwthp thp vss 120f
 cwthn thn vss 120f
 
+* copies of the preamplifier diodes of slices 1, 16 and 31 at their diodes' Vsg; the extracted
+* array renumbers its devices, so each diode's current is read from its copy, outside the array
+ecd1p cd1p 0 prep_1 0 1
+vcd1p cd1p md1p 0
+xcd1p md1p md1p vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+ecd1n cd1n 0 pren_1 0 1
+vcd1n cd1n md1n 0
+xcd1n md1n md1n vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+ecd16p cd16p 0 prep_16 0 1
+vcd16p cd16p md16p 0
+xcd16p md16p md16p vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+ecd16n cd16n 0 pren_16 0 1
+vcd16n cd16n md16n 0
+xcd16n md16n md16n vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+ecd31p cd31p 0 prep_31 0 1
+vcd31p cd31p md31p 0
+xcd31p md31p md31p vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+ecd31n cd31n 0 pren_31 0 1
+vcd31n cd31n md31n 0
+xcd31n md31n md31n vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2
+
 .control
 set num_threads=1
 * diode-load currents of the preamplifiers and first comparators of slices 1, 16 and 31 (reviews
 * V3 and X2), read at each slice's own crossing
-save all @n.xc1.xs1.xdp.nsg13_lv_pmos[ids] @n.xc1.xs1.xdn.nsg13_lv_pmos[ids] @n.xc1.xs16.xdp.nsg13_lv_pmos[ids] @n.xc1.xs16.xdn.nsg13_lv_pmos[ids] @n.xc1.xs31.xdp.nsg13_lv_pmos[ids] @n.xc1.xs31.xdn.nsg13_lv_pmos[ids] @n.xpre.xs1.xdp.nsg13_lv_pmos[ids] @n.xpre.xs1.xdn.nsg13_lv_pmos[ids] @n.xpre.xs16.xdp.nsg13_lv_pmos[ids] @n.xpre.xs16.xdn.nsg13_lv_pmos[ids] @n.xpre.xs31.xdp.nsg13_lv_pmos[ids] @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
+save all @n.xc1.xs1.xdp.nsg13_lv_pmos[ids] @n.xc1.xs1.xdn.nsg13_lv_pmos[ids] @n.xc1.xs16.xdp.nsg13_lv_pmos[ids] @n.xc1.xs16.xdn.nsg13_lv_pmos[ids] @n.xc1.xs31.xdp.nsg13_lv_pmos[ids] @n.xc1.xs31.xdn.nsg13_lv_pmos[ids]
 dc vd -0.45 0.45 0.005
 let vd = v(vd)
 let a1 = v(c1p_1) - v(c1n_1)
@@ -144,12 +165,12 @@ let u30 = v(rc1p_30) - v(rc1n_30)
 let u31 = v(rc1p_31) - v(rc1n_31)
 set wr_singlescale
 set wr_vecnames
-let d1p = @n.xpre.xs1.xdp.nsg13_lv_pmos[ids]
-let d1n = @n.xpre.xs1.xdn.nsg13_lv_pmos[ids]
-let d16p = @n.xpre.xs16.xdp.nsg13_lv_pmos[ids]
-let d16n = @n.xpre.xs16.xdn.nsg13_lv_pmos[ids]
-let d31p = @n.xpre.xs31.xdp.nsg13_lv_pmos[ids]
-let d31n = @n.xpre.xs31.xdn.nsg13_lv_pmos[ids]
+let d1p = -i(vcd1p)
+let d1n = -i(vcd1n)
+let d16p = -i(vcd16p)
+let d16n = -i(vcd16n)
+let d31p = -i(vcd31p)
+let d31n = -i(vcd31n)
 let e1p = @n.xc1.xs1.xdp.nsg13_lv_pmos[ids]
 let e1n = @n.xc1.xs1.xdn.nsg13_lv_pmos[ids]
 let e16p = @n.xc1.xs16.xdp.nsg13_lv_pmos[ids]

@@ -8,7 +8,7 @@ xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA at 2 uA/um, g
 
 * track-and-hold current-source bias
 xmq vbp vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA, a copy of the input diode at the same density and L
-xdq vbp vbp vdda vdda sg13_lv_pmos w=140u l=0.5u ng=14    ; 0.71 uA/um, gm/ID 17, so the follower's source keeps saturation at the top at ss_cold
+xdq vbp vbp vdda vdda sg13_lv_pmos w=280u l=1u ng=28      ; the followers' current-source diode at the sources' L and density (0.36 uA/um)
 
 * preamplifier half-slice replica
 * Its load is the slice's diode and current source, both wired as diodes, so vbpre puts a slice
@@ -17,7 +17,7 @@ xrt rs vbn vss vss sg13_lv_nmos w=40u l=0.5u ng=8         ; the slice's tail, 80
 xrp1 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u           ; two pair devices at the ladder midpoint, 40 uA each as at balance
 xrp2 vbpre vmid rs vss sg13_lv_nmos w=8u l=0.5u
 xrd vbpre vbpre vdda vdda sg13_lv_pmos w=12u l=0.3u ng=2  ; the slice's diode load
-xrc vbpre vbpre vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15 ; the slice's current source
+xrc vbpre vbpre vdda vdda sg13_lv_pmos w=94u l=0.3u ng=15 ; the slice's current source, 4 um wider, so the slice's source runs 4 % under its share and its diode gets back the 1.5 uA that the neighbours bring in
 
 * first-comparator half-slice replica
 * One side of a first comparator in track at balance: half the tail, the closed steering switch,

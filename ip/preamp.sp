@@ -20,5 +20,15 @@ xcp outp vbp vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15     ; same L and finger a
 xcn outn vbp vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15
 
 * reset switch
-xrs outp rstb outn vdda sg13_lv_pmos w=8u l=0.13u         ; pMOS, because an nMOS at the 0.7 V output level barely conducts
+xrs outp rstb outn vdda sg13_lv_pmos w=8u l=0.13u         ; pMOS, as an nMOS at the 0.6 V output level of ss_cold barely conducts; 24 and 48 um cleared more of a step at ss_cold but their charge turned small decisions at ff_hot
+
+* dummy fingers at the island ends, gate and outer diffusion on the rail
+xdd1 outn vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outn end of the p-input pair
+xdd2 outp vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outp end of the p-input pair
+xdd3 outp vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outp end of the n-input pair
+xdd4 outn vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outn end of the n-input pair
+xdd5 outp vdda vdda vdda sg13_lv_pmos w=6u l=0.3u         ; outp end of the current sources
+xdd6 outn vdda vdda vdda sg13_lv_pmos w=6u l=0.3u         ; outn end of the current sources
+xdd7 outp vdda vdda vdda sg13_lv_pmos w=8u l=0.13u        ; outp end of the reset switch
+xdd8 outn vdda vdda vdda sg13_lv_pmos w=8u l=0.13u        ; outn end of the reset switch
 .ends preamp

@@ -42,6 +42,7 @@ PAIRS = [("xa1", "xa2"), ("xb1", "xb2")]
 PLAN = [
     ("tie", "vss"),
     ("row", [("xta", "xtb")]),
+    ("tie", "vss"),
     ("row", PAIRS),
     ("tie", "vss"),
     ("well", None),
@@ -52,6 +53,7 @@ PLAN = [
 ]
 RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "vbn": "vbn", "vbp": "vbp"}
 SUPPLIES = ("vss", "vdda")
+SIDES = ("outp", "outn")
 
 
 def snap(value):
@@ -85,6 +87,7 @@ class Device:
     drain: str
     gate: str
     source: str
+    bulk: str
     model: str
     w: float
     l: float
@@ -98,12 +101,16 @@ class Device:
     def length(self):
         return snap(self.l * 1e6)
 
+    @property
+    def dummy(self):
+        return self.ng == 1 and self.gate == self.bulk and self.bulk in (self.drain, self.source)
+
     def other(self, net):
         return self.source if net == self.drain else self.drain
 
 
 def read_slice(path):
-    """Devices of the preamp subcircuit, with sizes from its x lines."""
+    """Devices of the preamp subcircuit, with sizes from its x lines; dummies have gate and one side on the bulk."""
     lines = []
     for raw in Path(path).read_text().splitlines():
         text = raw.split(";")[0].split("$")[0].rstrip()
@@ -123,8 +130,8 @@ def read_slice(path):
             values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             if len(nets) != 5 or "mos" not in nets[4]:
                 raise ValueError(f"{path}: '{words[0]}' is not a four-terminal MOS")
-            device = Device(words[0].lower(), nets[0], nets[1], nets[2], nets[4], si(values["w"]), si(values["l"]),
-                            int(values.get("ng", "1")))
+            device = Device(words[0].lower(), nets[0], nets[1], nets[2], nets[3], nets[4], si(values["w"]),
+                            si(values["l"]), int(values.get("ng", "1")))
             if abs(device.finger * device.ng / (device.w * 1e6) - 1) > 0.002:
                 raise ValueError(f"{device.name}: w/ng is not on the {GRID} um grid")
             devices[device.name] = device
@@ -138,9 +145,21 @@ def resistor_size():
     return snap(si(values["w"]) * 1e6), snap(si(values["l"]) * 1e6)
 
 
+def apart(nets, spacer=None):
+    """Order tracks so that outp and outn are not neighbours, with the spacer between them if nothing else is."""
+    if not set(SIDES) <= set(nets) or abs(nets.index(SIDES[0]) - nets.index(SIDES[1])) > 1:
+        return nets
+    others = [net for net in nets if net not in SIDES] or [spacer]
+    if others[0] is None:
+        return nets
+    return [SIDES[0], others[0], SIDES[1]] + others[1:]
+
+
 def fingers(devices, alternate):
-    """Diffusion nets and gate devices of one island, dummies at both ends (None)."""
+    """Diffusion nets and gate devices of one island, dummies at both ends (None) with their outer side on the bulk."""
     first = devices[0]
+    if first.bulk not in SUPPLIES:
+        raise ValueError(f"{first.name} has its bulk on {first.bulk}, not on a supply")
     for one in devices:
         if (one.finger, one.length, one.ng, one.model) != (first.finger, first.length, first.ng, first.model):
             raise ValueError(f"{one.name} and {first.name} share an island but differ in size")
@@ -167,7 +186,7 @@ def fingers(devices, alternate):
     for gate, left, right in zip(gates, diffusions, diffusions[1:]):
         if {left, right} != {gate.drain, gate.source}:
             raise AssertionError(f"finger of {gate.name} between {left} and {right}")
-    return [diffusions[0]] + diffusions + [diffusions[-1]], [None] + gates + [None]
+    return [first.bulk] + diffusions + [first.bulk], [None] + gates + [None]
 
 
 class Row:
@@ -175,29 +194,46 @@ class Row:
 
     def __init__(self, islands, devices):
         self.islands = []
+        self.dummies = []
         for names in islands:
             members = [devices[name] for name in names]
             diffusions, gates = fingers(members, tuple(names) in PAIRS)
             pitch = members[0].length + DIFFUSION
             self.islands.append((members[0], diffusions, gates, pitch))
+            for inner in (diffusions[1], diffusions[-2]):
+                if inner != diffusions[0]:
+                    self.dummies.append((inner, diffusions[0], members[0].model, members[0].finger, members[0].length))
         self.kind = "p" if "pmos" in self.islands[0][0].model else "n"
+        self.rail = self.islands[0][0].bulk
         self.height = max(island[0].finger for island in self.islands)
         self.width = sum(len(island[2]) * island[3] + 2 * EDGE for island in self.islands) + ISLAND_GAP * (
             len(self.islands) - 1)
         self.diffusion_nets = []
         self.gate_nets = []
+        tracked = set()
         for _, diffusions, gates, _ in self.islands:
             for net in diffusions:
                 if net not in SUPPLIES and net not in self.diffusion_nets:
                     self.diffusion_nets.append(net)
-            for gate in gates:
+            for k, gate in enumerate(gates):
                 if gate is not None and gate.gate not in self.gate_nets:
                     self.gate_nets.append(gate.gate)
+                if gate is not None and (gate.gate in RAILS or gate.gate not in diffusions[k:k + 2]):
+                    tracked.add(gate.gate)
+
+        # Tie a gate to its own diffusion beside it where every finger has one, so it needs no track
+        self.local = set(self.gate_nets) - tracked
+        self.gate_nets = [net for net in self.gate_nets if net in tracked]
+
+        # Keep outp and outn off neighbouring tracks, with a rail track between them if need be
+        self.diffusion_nets = apart(self.diffusion_nets, self.rail)
+        self.gate_nets = apart(self.gate_nets)
+
         # Give short fingers a track zone below the Activ, reached by longer columns
         self.shortest = min(island[0].finger for island in self.islands)
         needed = (len(self.diffusion_nets) - 1) * TRACK_PITCH + TRACK + 0.6
         self.zone = snap(max(0.0, needed - self.shortest))
-        self.top = self.height + 0.9 + TRACK_PITCH * (len(self.gate_nets) - 1) + TRACK / 2
+        self.top = self.height + 0.9 + TRACK_PITCH * (max(len(self.gate_nets), 1) - 1) + TRACK / 2
         self.bottom = -0.45 - self.zone
 
     def diffusion_track(self, net):
@@ -231,28 +267,39 @@ class Row:
                         raise ValueError(f"{device.name} has a {net} diffusion but no tie below its row")
                     low = tie_top - 0.3
                 rect(cell, METAL[1], column - COLUMN / 2, low, column + COLUMN / 2, high)
-                if net not in SUPPLIES:
+                if net in self.diffusion_nets:
                     track = y0 + self.diffusion_track(net)
                     via(cell, 1, column, track)
                     connections.setdefault(net, []).append((track, column))
 
-            # Contact real gates on top; tie dummies below to their end diffusion
+            # Contact real gates on top; tie dummy gates below to the rail column outside them
             head = max(length, HEAD) / 2
             for k, gate in enumerate(gates):
                 centre = columns[k] + pitch / 2
                 if gate is None:
                     outer, inner = (columns[0], columns[1]) if k == 0 else (columns[-1], columns[-2])
+                    inner_net = diffusions[1] if k == 0 else diffusions[-2]
                     foot = y0 - self.zone
                     rect(cell, POLY, centre - length / 2, foot - 0.45, centre + length / 2, y0 + width + 0.18)
                     rect(cell, POLY, centre - head, foot - 0.45, centre + head, foot - 0.07)
                     square(cell, CONT, centre, foot - 0.30, CONT_SIZE)
-                    rect(cell, METAL[1], outer, foot - 0.43, inner, foot - 0.17)
-                    for column in (outer, inner):
-                        rect(cell, METAL[1], column - COLUMN / 2, foot - 0.43, column + COLUMN / 2, y0 + 0.3)
+                    if inner_net in SUPPLIES:
+                        rect(cell, METAL[1], outer, foot - 0.43, inner, foot - 0.17)
+                        continue
+                    if self.zone > 0 and pitch / 2 - COLUMN / 2 - CONT_SIZE / 2 < 0.18:
+                        raise ValueError(f"{device.name}: dummy gate strip too close to the {inner_net} column")
+                    side = 1 if outer < centre else -1
+                    rect(cell, METAL[1], outer, foot - 0.43, centre + side * CONT_SIZE / 2, foot - 0.17)
                     continue
                 rect(cell, POLY, centre - length / 2, y0 - 0.18, centre + length / 2, y0 + width + 0.45)
                 rect(cell, POLY, centre - head, y0 + width + 0.07, centre + head, y0 + width + 0.45)
                 square(cell, CONT, centre, y0 + width + 0.30, CONT_SIZE)
+                if gate.gate in self.local:
+                    column = columns[k] if diffusions[k] == gate.gate else columns[k + 1]
+                    side = 1 if column < centre else -1
+                    rect(cell, METAL[1], column - COLUMN / 2, y0 + width / 2, column + COLUMN / 2, y0 + width + 0.43)
+                    rect(cell, METAL[1], column, y0 + width + 0.17, centre + side * CONT_SIZE / 2, y0 + width + 0.43)
+                    continue
                 track = y0 + self.gate_track(gate.gate)
                 rect(cell, METAL[1], centre - COLUMN / 2, y0 + width + 0.17, centre + COLUMN / 2, track + 0.145)
                 via(cell, 1, centre, track)
@@ -264,6 +311,9 @@ class Row:
         for net, points in connections.items():
             for track in sorted({y for y, _ in points}):
                 xs = [column for y, column in points if y == track]
+                if net in SUPPLIES:
+                    rect(cell, METAL[2], min(xs) - 0.15, track - TRACK / 2, max(xs) + 0.15, track + TRACK / 2)
+                    continue
                 if net in RAILS:
                     rect(cell, METAL[2], 0, track - TRACK / 2, pitch_cell, track + TRACK / 2)
                     drawn.setdefault(RAILS[net], []).append(track)
@@ -308,13 +358,23 @@ def main(out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     devices = read_slice(ROOT / "ip" / "preamp.sp")
+    dummies = {name: device for name, device in devices.items() if device.dummy}
+    devices = {name: device for name, device in devices.items() if not device.dummy}
     placed = [name for kind, value in PLAN if kind == "row" for island in value for name in island]
     if sorted(placed) != sorted(devices):
         raise ValueError(f"the floor plan places {sorted(placed)}, the slice has {sorted(devices)}")
     rows = [Row(value, devices) for kind, value in PLAN if kind == "row"]
+
+    # Check that the schematic lists exactly the dummies drawn with a signal side
+    drawn = sorted(dummy for row in rows for dummy in row.dummies)
+    listed = sorted((device.other(device.bulk), device.bulk, device.model, device.finger, device.length)
+                    for device in dummies.values())
+    if drawn != listed:
+        raise ValueError(f"the slice draws the dummies {drawn}, its schematic lists {listed}")
+
     width, length = resistor_size()
     resistor = build_pcells((width, length), out.parent / "pcells.gds")
-    print(f"layout: {len(devices)} devices a slice, rppd w={width} l={length}")
+    print(f"layout: {len(devices)} devices and {len(dummies)} dummies a slice, rppd w={width} l={length}")
 
     # Choose the pitch and spine positions
     pitch = snap(max(row.width for row in rows) + 2 * MARGIN + 0.05)
@@ -324,7 +384,7 @@ def main(out):
     wanted = ["sa", "sb", "refp", "refn", "vss", "vdda"]
     free = [snap(0.7 + k * SPINE_GAP) for k in range(int((pitch - 1.4) / SPINE_GAP) + 1)]
     free = [x for x in free if all(abs(x - taken) >= SPINE_GAP for taken in spines.values())]
-    local = {net for row in rows for net in row.diffusion_nets + row.gate_nets} - set(RAILS)
+    local = {net for row in rows for net in row.diffusion_nets + row.gate_nets} - set(RAILS) - set(SUPPLIES)
     if local - set(spines) - set(wanted):
         raise ValueError(f"no spine is planned for {sorted(local - set(spines) - set(wanted))}")
     for net, share in zip(wanted, (0.15, 0.85, 0.35, 0.65, 0.05, 0.95)):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from postrun import ROOT, figures, run_script
-from tokavel.blocks import gain_profile, latch_figures
+from tokavel.blocks import gain_profile, latch_figures, reset_residue, track_window
 from tokavel.conversion import overdrive_decisions
 from tokavel.tables import MeasureError, read_table, write_table
 
@@ -55,32 +55,82 @@ def test_gain_rejects_repeated_points():
 
 # Comparator latch
 
-def latch_table(path, signs, decided=None, growth=4e9, start=1e-3, equal=0.0):
-    """Latch phases from each rising c1ltch edge; the swing grows as exp(growth t)."""
+STROBE = 1.2e-9
+EDGE = 20e-12
+
+
+def intervals(time, spans):
+    """1 inside any of the [start, stop) spans, 0 elsewhere."""
+    inside = np.zeros(time.size, dtype=bool)
+    for start, stop in spans:
+        inside |= (time >= start) & (time < stop)
+    return inside
+
+
+def latch_table(path, signs, decided=None, growth=4e9, start=1e-3, equal=0.0, regenerated=None,
+                eq_ends=None, residues=None, quiet=5e-3, step_from=2, drop=()):
+    """Latch bench record of len(signs) periods.
+
+    The first comparator latches sample k - 1 at 20 ps into period k and grows as
+    start * exp(growth t) with the sign regenerated[k - 1]; c2clk rises 1.2 ns after
+    the latch edge. c1trk falls at each period boundary, c1eqb is low from 1.4 ns to
+    eq_ends[k], and trk is high from 0.7 to 1.6 ns. From period step_from on, the held
+    signal steps to the opposite full scale while trk is high, and the preamplifier
+    difference at the trk fall is residues[k]; otherwise it is quiet.
+    """
     periods = len(signs)
     time = np.arange(0.0, periods * PERIOD, 5e-12)
-    phase = np.mod(time, PERIOD) - 20e-12
-    index = np.minimum((time // PERIOD).astype(int), periods - 1)
-    latch = (phase >= 0) & (phase < PERIOD / 2) & (time >= PERIOD)
-    c1ltch = np.where(latch, VDDA, 0.0)
-    c2clk = np.where((phase >= 0.5e-9) & (phase < 0.5e-9 + PERIOD / 2) & (time >= PERIOD), VDDA, 0.0)
-    sign = np.array(signs, dtype=float)[np.maximum(index - 1, 0)]
-    swing = np.where(latch, np.minimum(start * np.exp(growth * phase), 0.4), 0.0) * sign
+    decided = signs if decided is None else decided
+    regenerated = signs if regenerated is None else regenerated
+    growths = np.broadcast_to(np.asarray(growth, dtype=float), (periods,))
+    eq_ends = [1.9e-9] * periods if eq_ends is None else eq_ends
+    residues = [1e-3] * periods if residues is None else residues
+
+    # Clock phases
+    bases = [k * PERIOD for k in range(periods)]
+    latching = [(base + EDGE, base + EDGE + PERIOD / 2) for base in bases[1:]]
+    c1ltch = intervals(time, latching) * VDDA
+    c2clk = intervals(time, [(a + STROBE, a + STROBE + PERIOD / 2) for a, _ in latching]) * VDDA
+    c1trk = intervals(time, [(base + 1.45e-9, base + PERIOD) for base in bases]) * VDDA
+    c1eqb = (1 - intervals(time, [(base + 1.4e-9, base + end)
+                                  for base, end in zip(bases, eq_ends)])) * VDDA
+    trk = intervals(time, [(base + 0.7e-9, base + 1.6e-9) for base in bases]) * VDDA
+
+    # First comparator
+    swing = np.zeros(time.size)
+    for k, (first, last) in enumerate(latching):
+        inside = (time >= first) & (time < last)
+        swing[inside] = regenerated[k] * np.minimum(
+            start * np.exp(growths[k] * (time[inside] - first)), 0.4)
     c1p = 0.65 + swing / 2
     c1n = 0.65 - swing / 2
-    decided = signs if decided is None else decided
-    q_level = np.array([1.0 if value > 0 else 0.0 for value in decided])[np.maximum(index - 1, 0)]
-    update = (time >= PERIOD) & (phase >= 0.6e-9)
+
+    # SR latch output, set 0.1 ns after each strobe
     q = np.zeros(time.size)
-    for k in range(time.size):
-        q[k] = q_level[k] if update[k] else (q[k - 1] if k else 0.0)
-    q *= VDDA
+    for k, (first, _) in enumerate(latching):
+        q[time >= first + STROBE + 0.1e-9] = VDDA if decided[k] > 0 else 0.0
     qb = VDDA - q
     if equal:
         stuck = (time > 3.2 * PERIOD) & (time < 3.2 * PERIOD + equal)
         qb[stuck] = q[stuck]
-    columns = {"time": time, "c1ltch": c1ltch, "c2clk": c2clk, "c1p": c1p, "c1n": c1n,
-               "q": q, "qb": qb, "vdda": np.full(time.size, VDDA)}
+
+    # Held signal and preamplifier output
+    held = np.zeros(time.size)
+    pre = np.zeros(time.size)
+    for k, base in enumerate(bases):
+        inside = (time >= base) & (time < base + PERIOD)
+        held[inside] = 1e-3 * signs[k]
+        pre[inside] = quiet
+        if k >= step_from:
+            held[(time >= base + 0.7e-9) & (time < base + 1.0e-9)] = -0.4 * signs[k - 1]
+            pre[(time >= base + 1.5e-9) & (time < base + 1.7e-9)] = residues[k]
+
+    columns = {"time": time, "c1trk": c1trk, "c1ltch": c1ltch, "c1eqb": c1eqb, "c2clk": c2clk,
+               "trk": trk, "c1p": c1p, "c1n": c1n, "q": q, "qb": qb,
+               "vdda": np.full(time.size, VDDA), "held": held,
+               "pmidp": 0.6 + pre / 2, "pmidn": 0.6 - pre / 2}
+    for name in drop:
+        del columns[name]
     write_table(path, list(columns), list(columns.values()))
     return read_table(path)
 
@@ -89,15 +139,19 @@ def alternating(time):
     return 1 if int(np.floor(time / PERIOD)) % 2 == 1 else -1
 
 
+SIGNS = [1, -1, 1, -1, 1, -1]
+
+
 def test_latch_known_swing_and_regeneration(tmp_path):
     print("latch: swing at the strobe and time to 0.1 V")
-    table = latch_table(tmp_path / "latch.txt", [1, -1, 1, -1, 1, -1])
+    table = latch_table(tmp_path / "latch.txt", SIGNS)
     result = latch_figures(table, alternating)
-    # swing at 0.5 ns is 1 mV e^2 = 7.39 mV, 0.1 V is reached after ln(100)/4e9 = 1.151 ns
-    assert result["swing_v"] == pytest.approx(1e-3 * np.exp(2.0), rel=0.02)
+    # swing at 1.2 ns is 1 mV e^4.8 = 121.5 mV, 0.1 V is reached after ln(100)/4e9 = 1.151 ns
+    assert result["swing_v"] == pytest.approx(1e-3 * np.exp(4.8), rel=0.02)
     assert result["regeneration_s"] == pytest.approx(np.log(100) / 4e9, abs=10e-12)
     assert result["tau_s"] == pytest.approx(1 / 4e9, rel=0.03)
     assert result["errors"] == 0
+    assert result["decisions"] == result["regenerated"] == 5
 
 
 @pytest.mark.parametrize("growths", [(4e9, 2e9), (2e9, 4e9)])
@@ -120,44 +174,129 @@ def test_regeneration_tau_ignores_a_large_start():
     assert regeneration_tau(time, -1e-3 * np.exp(4e9 * time)) == pytest.approx(0.25e-9, rel=0.03)
 
 
-def test_latch_swapped_sign_is_negative(tmp_path):
-    print("latch: decisions of the wrong sign")
-    table = latch_table(tmp_path / "latch.txt", [-1, 1, -1, 1, -1, 1])
+@pytest.mark.parametrize("slow", [0, 3])
+def test_latch_counts_a_period_that_never_regenerates(tmp_path, slow):
+    # q is right in every period, so the one error is the first comparator's
+    print(f"latch: the first comparator of period {slow + 1} never regenerates")
+    growths = [4e9] * len(SIGNS)
+    growths[slow] = 1e8
+    table = latch_table(tmp_path / "latch.txt", SIGNS, growth=growths)
     result = latch_figures(table, alternating)
-    assert result["swing_v"] < 0
-    assert result["errors"] >= 4
+    assert result["errors"] == 1
+    assert result["regenerated"] == result["decisions"] - 1 == 4
+    assert result["swing_v"] == pytest.approx(1e-3 * np.exp(4.8), rel=0.02)
+    assert result["regeneration_s"] == pytest.approx(np.log(100) / 4e9, abs=10e-12)
+
+
+def test_latch_counts_a_period_that_regenerates_the_wrong_way(tmp_path):
+    print("latch: the first comparator of period 3 regenerates against its sample")
+    regenerated = list(SIGNS)
+    regenerated[2] = -regenerated[2]
+    table = latch_table(tmp_path / "latch.txt", SIGNS, regenerated=regenerated)
+    result = latch_figures(table, alternating)
+    assert result["errors"] == 1
+    assert result["swing_v"] > 0.1
+
+
+def test_latch_without_a_small_start_has_no_time_constant(tmp_path):
+    # every period starts at 50 mV and reaches 0.1 V after ln(2)/4e9 = 173 ps
+    print("latch: no period starts below 30 mV")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, start=0.05)
+    result = latch_figures(table, alternating)
+    assert result["tau_s"] is None
+    assert result["errors"] == 0
+    assert result["regeneration_s"] == pytest.approx(np.log(2) / 4e9, abs=10e-12)
+
+
+def test_latch_that_never_regenerates_fails(tmp_path):
+    print("latch: no period regenerates")
+    table = latch_table(tmp_path / "latch.txt", [1, -1, 1, -1], growth=1e8)
+    with pytest.raises(MeasureError, match="right sign"):
+        latch_figures(table, alternating)
+
+
+def test_latch_swapped_sign_in_every_period_fails(tmp_path):
+    print("latch: every period regenerates against its sample")
+    table = latch_table(tmp_path / "latch.txt", [-1, 1, -1, 1, -1, 1])
+    with pytest.raises(MeasureError, match="right sign"):
+        latch_figures(table, alternating)
 
 
 @pytest.mark.parametrize("bad", [1, 3])
 def test_latch_counts_a_wrong_decision_early_or_late(tmp_path, bad):
     print(f"latch: wrong second-comparator decision in period {bad}")
-    signs = [1, -1, 1, -1, 1, -1]
-    decided = list(signs)
+    decided = list(SIGNS)
     decided[bad] = -decided[bad]
-    table = latch_table(tmp_path / "latch.txt", signs, decided=decided)
+    table = latch_table(tmp_path / "latch.txt", SIGNS, decided=decided)
     assert latch_figures(table, alternating)["errors"] == 1
 
 
 def test_latch_measures_equal_outputs(tmp_path):
     print("latch: q and qb equal for 200 ps")
-    table = latch_table(tmp_path / "latch.txt", [1, -1, 1, -1, 1, -1], equal=200e-12)
+    table = latch_table(tmp_path / "latch.txt", SIGNS, equal=200e-12)
     assert latch_figures(table, alternating)["equal_s"] == pytest.approx(200e-12, abs=10e-12)
-
-
-def test_latch_that_never_regenerates_fails(tmp_path):
-    print("latch: no regeneration")
-    table = latch_table(tmp_path / "latch.txt", [1, -1, 1, -1], growth=1e8)
-    with pytest.raises(MeasureError, match="never reaches"):
-        latch_figures(table, alternating)
 
 
 def test_latch_missing_column(tmp_path):
     print("latch: missing qb column")
-    path = tmp_path / "latch.txt"
-    time = np.linspace(0, 1e-8, 50)
-    write_table(path, ["time", "c1ltch", "c2clk", "c1p", "c1n", "q", "vdda"], [time] * 7)
+    table = latch_table(tmp_path / "latch.txt", SIGNS, drop=["qb"])
     with pytest.raises(MeasureError, match="qb"):
-        latch_figures(read_table(path), alternating)
+        latch_figures(table, alternating)
+
+
+# Preamplifier reset residue
+
+@pytest.mark.parametrize("residues", [[0, 0, 0.8e-3, -1.1e-3, 0.5e-3, 0.3e-3],
+                                      [0, 0, 0.3e-3, 0.5e-3, -1.1e-3, 0.8e-3]])
+def test_reset_residue_takes_the_largest_after_a_step(tmp_path, residues):
+    # the quiet periods hold 5 mV at their trk falls, which must not count
+    print(f"reset residue: {[round(value * 1e3, 1) for value in residues[2:]]} mV after steps")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, residues=residues)
+    assert reset_residue(table, 0.4) == pytest.approx(1.1e-3, abs=0.02e-3)
+
+
+def test_reset_residue_needs_a_step(tmp_path):
+    print("reset residue: no full-scale step in the record")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, step_from=len(SIGNS))
+    with pytest.raises(MeasureError, match="full-scale step"):
+        reset_residue(table, 0.4)
+
+
+def test_reset_residue_missing_column(tmp_path):
+    print("reset residue: missing pmidn column")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, drop=["pmidn"])
+    with pytest.raises(MeasureError, match="pmidn"):
+        reset_residue(table, 0.4)
+
+
+# First-comparator track window
+
+@pytest.mark.parametrize("eq_ends", [[1.9e-9, 2.1e-9] * 3, [2.1e-9, 1.9e-9] * 3])
+def test_track_window_takes_the_shortest(tmp_path, eq_ends):
+    print(f"track window: equaliser ends at {eq_ends[0] * 1e9:g} and {eq_ends[1] * 1e9:g} ns")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, eq_ends=eq_ends)
+    # c1trk falls at 2.5 ns into each period
+    assert track_window(table) == pytest.approx(0.4e-9, abs=10e-12)
+
+
+def test_track_window_is_negative_when_the_equaliser_outlasts_track(tmp_path):
+    print("track window: c1eqb rises 0.1 ns after c1trk falls")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, eq_ends=[2.6e-9] * len(SIGNS))
+    assert track_window(table) == pytest.approx(-0.1e-9, abs=10e-12)
+
+
+def test_track_window_needs_an_equaliser_pulse(tmp_path):
+    print("track window: c1eqb never falls")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, eq_ends=[1.4e-9] * len(SIGNS))
+    with pytest.raises(MeasureError, match="equaliser"):
+        track_window(table)
+
+
+def test_track_window_missing_column(tmp_path):
+    print("track window: missing c1eqb column")
+    table = latch_table(tmp_path / "latch.txt", SIGNS, drop=["c1eqb"])
+    with pytest.raises(MeasureError, match="c1eqb"):
+        track_window(table)
 
 
 # Overdrive samples at the threshold itself
@@ -185,15 +324,60 @@ ALTERNATING = [1, -1, 1, -1, 1, -1, 1, -1]
 
 
 @pytest.mark.parametrize("signs, repeat, errors", [
-    (PAIRS, "1", 0), (PAIRS, "0", 3), (ALTERNATING, "0", 0), (ALTERNATING, "1", 3)])
+    (PAIRS, "1", 0), (PAIRS, "0", 4), (ALTERNATING, "0", 0), (ALTERNATING, "1", 4)])
 def test_post_latch_patterns(tmp_path, signs, repeat, errors):
-    # the last of the seven latch edges has no later edge to read q before, so six are judged
+    # all seven latch periods are judged; the last has no later edge to read q before, but
+    # its first comparator regenerates against the expected sign
     print(f"post_latch: pattern {signs[:4]} judged with repeat={repeat}")
     latch_table(tmp_path / "latch.txt", signs)
     result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT=repeat)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     assert figures(result.stdout)["errors"] == [errors]
+
+
+def test_post_latch_prints_the_reset_and_track_figures(tmp_path):
+    print("post_latch: residue and track window of a known record")
+    residues = [0, 0, 0.8e-3, -1.1e-3, 0.5e-3, 0.3e-3, 0.2e-3, 0.1e-3]
+    latch_table(tmp_path / "latch.txt", ALTERNATING, residues=residues)
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT="0")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    assert found["reset_residue_mv"] == [pytest.approx(1.1, abs=0.02)]
+    assert found["track_window_ps"] == [pytest.approx(600, abs=10)]
+
+
+def test_post_latch_counts_a_period_that_never_regenerates(tmp_path):
+    print("post_latch: one period without regeneration is one more error")
+    growths = [4e9] * len(ALTERNATING)
+    growths[4] = 1e8
+    latch_table(tmp_path / "latch.txt", ALTERNATING, growth=growths)
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT="0")
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert figures(result.stdout)["errors"] == [1]
+
+
+@pytest.mark.parametrize("column", ["pmidp", "c1eqb"])
+def test_post_latch_fails_without_a_column(tmp_path, column):
+    print(f"post_latch: record without {column}")
+    latch_table(tmp_path / "latch.txt", ALTERNATING, drop=[column])
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT="0")
+    assert result.returncode != 0
+    assert column in result.stderr
+    assert "errors" not in result.stdout
+
+
+def test_post_latch_fails_on_a_garbled_record(tmp_path):
+    print("post_latch: a record with a field that is not a number")
+    latch_table(tmp_path / "latch.txt", ALTERNATING)
+    lines = (tmp_path / "latch.txt").read_text().splitlines()
+    lines[40] = lines[40].replace(lines[40].split()[3], "nan(ind)", 1)
+    (tmp_path / "latch.txt").write_text("\n".join(lines) + "\n")
+    result = run_script([POST_LATCH], tmp_path, SIGNOFF_REPEAT="0")
+    assert result.returncode != 0
+    assert "errors" not in result.stdout
 
 
 def test_post_latch_rejects_other_repeat(tmp_path):

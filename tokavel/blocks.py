@@ -61,8 +61,11 @@ def latch_figures(table, expected_sign, settle=0.1):
     """First- and second-comparator figures of one slice over several periods.
 
     expected_sign(t) gives +1 or -1, the sign that the slice must decide for the
-    sample latched at the c1ltch edge at time t. The regeneration time constant is
-    the largest over the periods that start below 30 mV.
+    sample latched at the c1ltch edge at time t. A period whose first comparator
+    holds less than settle of the right sign at its c2clk edge has not regenerated,
+    and counts as a wrong decision whatever q reads. The swing, regeneration time
+    and time constant come from the periods that regenerated; the time constant is
+    the largest over those that start below 30 mV, and None when none does.
     """
     table.require(["c1ltch", "c2clk", "c1p", "c1n", "q", "qb", "vdda"])
     time = table.scale
@@ -75,7 +78,8 @@ def latch_figures(table, expected_sign, settle=0.1):
 
     # Pair each latch edge with the strobe after it
     falls = logic_edges(table, "c1ltch", rising=False)
-    swings, regeneration, taus, errors = [], [], [], 0
+    swings, regeneration, taus = [], [], []
+    judged, errors = 0, 0
     for start in latches:
         later = strobes[strobes > start]
         ends = falls[falls > start]
@@ -83,16 +87,19 @@ def latch_figures(table, expected_sign, settle=0.1):
             continue
         strobe = later[0]
         sign = expected_sign(start)
+        judged += 1
+
+        # A first comparator short of the settle swing at the strobe is a wrong decision
         held = float(value_at(table, "c1p", [strobe])[0] - value_at(table, "c1n", [strobe])[0])
+        if held * sign < settle:
+            errors += 1
+            continue
         swings.append(held * sign)
 
         # Time from the latch edge to the settle swing, within the latch phase
         window = (time >= start) & (time <= ends[0])
         reached = crossings(time[window], np.abs(swing[window]), settle, rising=True)
-        if reached.size == 0:
-            raise MeasureError(
-                f"{table.path}: the latch at {start * 1e9:.3f} ns never reaches {settle:g} V")
-        regeneration.append(reached[0] - start)
+        regeneration.append(reached[0] - start if reached.size else 0.0)
         tau = regeneration_tau(time[window], swing[window])
         if tau is not None:
             taus.append(tau)
@@ -103,10 +110,11 @@ def latch_figures(table, expected_sign, settle=0.1):
         if read is not None and read <= time[-1]:
             q = value_at(table, "q", [read])[0] > value_at(table, "vdda", [read])[0] / 2
             errors += int(q != (sign > 0))
-    if not swings:
+    if not judged:
         raise MeasureError(f"{table.path}: no latch edge is followed by a strobe")
-    if not taus:
-        raise MeasureError(f"{table.path}: no latch period grows from below 30 mV to 120 mV")
+    if not swings:
+        raise MeasureError(
+            f"{table.path}: no latch period reaches {settle:g} V of the right sign by its strobe")
 
     # Check q and qb after the first decision
     first = strobes[0]
@@ -115,8 +123,54 @@ def latch_figures(table, expected_sign, settle=0.1):
     return {
         "swing_v": float(min(swings)),
         "regeneration_s": float(max(regeneration)),
-        "tau_s": float(max(taus)),
+        "tau_s": float(max(taus)) if taus else None,
         "errors": errors,
         "equal_s": float(equal),
-        "decisions": len(swings),
+        "decisions": judged,
+        "regenerated": len(swings),
     }
+
+
+def reset_residue(table, full_scale):
+    """Largest |pmidp - pmidn| at the trk falls that end a track phase with a full-scale step.
+
+    A track phase holds a step when |held| reaches half of full_scale in it.
+    """
+    table.require(["trk", "held", "pmidp", "pmidn", "vdda"])
+    time = table.scale
+    rises = logic_edges(table, "trk", rising=True)
+    falls = logic_edges(table, "trk", rising=False)
+    held = np.abs(table["held"])
+    residues = []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        if earlier.size == 0:
+            continue
+        during = (time >= earlier[-1]) & (time <= fall)
+        if not np.any(held[during] >= 0.5 * full_scale):
+            continue
+        residue = value_at(table, "pmidp", [fall])[0] - value_at(table, "pmidn", [fall])[0]
+        residues.append(abs(float(residue)))
+    if not residues:
+        raise MeasureError(f"{table.path}: no trk fall ends a track phase with a full-scale step")
+    return max(residues)
+
+
+def track_window(table):
+    """Shortest time from the end of an equaliser pulse to the c1trk fall after its start.
+
+    The result is negative when c1trk falls while the equaliser is still on.
+    """
+    table.require(["c1eqb", "c1trk", "vdda"])
+    starts = logic_edges(table, "c1eqb", rising=False)
+    ends = logic_edges(table, "c1eqb", rising=True)
+    track_ends = logic_edges(table, "c1trk", rising=False)
+    windows = []
+    for start in starts:
+        end = ends[ends > start]
+        fall = track_ends[track_ends > start]
+        if end.size and fall.size:
+            windows.append(fall[0] - end[0])
+    if not windows:
+        raise MeasureError(f"{table.path}: no equaliser pulse is followed by a c1trk fall")
+    return float(min(windows))

@@ -123,8 +123,38 @@ With samples of +1, +1, -1, -1 mV and the opposite full scale at each trk edge (
 To clear the memory seen with ss transistors and bcs passives in the crossing runs, a 24 um equaliser with four output drivers on c1eqb was tried in `latch`. The added output capacitance and charge raised the regeneration time constant at ss_cold from 205 to 225 ps and gave one wrong decision there in the alternating pattern, and the ss_bcs case still failed. The 12 um equaliser stays, and the crossing miss stands in `signoff/pending`.
 
 ## Track-and-hold gain fell after the bias rework
-When vbp was copied from the input diode rather than through the vbn mirror chain, the followers lost the 4 to 20 % of extra current that the chain had given, and `th` at ss_cold fell from 0.958 to 0.952 at the ends of a +0.5 dBFS input (CI run of the comparator rework, schematic). Not fixed in the sources; `th_gain` stands in `signoff/pending`, and `doc/attempts/th_gain.md` records a third attempt that met the row.
+When vbp was copied from the input diode rather than through the vbn mirror chain, the followers lost the 4 to 20 % of extra current that the chain had given, and `th` at ss_cold fell from 0.958 to 0.952 at the ends of a +0.5 dBFS input (CI run of the comparator rework, schematic). Fixed with the third attempt of the attempts record of the track-and-hold gain, a current source of 980 um by 1 um at 0.35 mA: 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings (`th`, extracted array).
 
 ## Planted fault's bench crashed with a longer follower source
-With the followers' current source at 980 um by 1 um and 0.35 mA, the whole `bash .ci/run` met `th_gain` but failed its faults check: under the planted neutralisation fault the first comparator in `latch` at ss_cold never reached 0.1 V, so the post stopped with an error rather than a count of wrong decisions, and an error is not a catch (schematic). The change was taken back. The fix, not yet made, is a latch post that counts a comparator that never regenerates as a wrong decision.
+With the followers' current source at 980 um by 1 um and 0.35 mA, the whole `bash .ci/run` met `th_gain` but failed its faults check: under the planted neutralisation fault the first comparator in `latch` at ss_cold never reached 0.1 V, so the post stopped with an error rather than a count of wrong decisions, and an error is not a catch (schematic). The change was taken back at first. The latch post now counts a period whose first comparator holds less than 0.1 V of the right sign at the c2clk edge as a wrong decision, so the fault is caught with 5 errors at each corner, and the longer source is back in the sources.
 
+
+## Fictitious junction on every preamplifier output
+The extracted array put a 25.6 um2, 247.5 um source junction on one dummy finger of each preamplifier output, about 26 fF that is not drawn. The dummies at the island ends had drain, gate and source on the output, and for such a shorted device Magic's netlister wrote the node's Metal1 area and perimeter as its junction. Every dummy finger now has its gate and outer diffusion on its own rail, the dummies are listed in the slice's schematic so LVS matches them, and the output's extracted junction equals its drawn Activ (37.8 um2, 183 um). The output capacitance is now 139 fF extracted against 138 fF in the schematic at ss_cold (`array`, `out_cap_ff`).
+
+## Device probes lost in the extracted array
+The first `thresholds` run on the extracted array stopped with "no such vector d1p", because the extraction renumbers the devices and the bench read the diode currents from the slices' own devices. The bench now reads each diode's current from a copy of the diode at the same Vsg, driven from the slice's output by a controlled source outside the array.
+
+## Extraction of the array refused its own configuration
+`signoff extract signoff/preamp_array.toml` failed with "there is no file build/extracted/preamp_array.merged.spice" once the configuration named the merged netlist as the array's extraction, since that file is made from the extraction. The configuration takes the path from a variable, and `make extract` runs the extraction with `-D merged=`, which takes the key away, before it merges the fingers.
+
+## Preamplifier diode current low at the crossings
+The diode loads of slices 1, 16 and 31 carried 6.6 to 7.4 uA at tt and 5.7 to 6.2 uA at ss_cold against 7.05 to 11.75 uA, because the unbalanced neighbours push about 1.5 uA into a balanced slice through the averaging resistors. The bias replica's current source is now 94 um against the slice's 90 um, which gives 8.5 to 9.5, 7.5 to 8.3 and 9.7 to 11.2 uA at tt, ss_cold and ff_hot (`thresholds`, extracted array).
+
+## Equaliser pulse eaten at ss_cold
+With the equaliser started earlier, a NAND2_2 into one inv_8 and three inv_16 left c1eqb no lower than 0.49 V at ss_cold, so the pMOS equaliser, which conducts only near the bottom of c1eqb's swing at a 0.6 V output level, barely turned on (`latch`). Two NAND2_2 and two inv_8 in parallel now drive five inv_16.
+
+## Equaliser too short at ss_cold
+A 280 ps equaliser pulse left up to 60 mV of a 0.6 V decision at ss_cold and gave 2 wrong decisions in `latch`. The pulse is now a dlygate4sd2 long, 370 ps at ss_cold, and it still ends 173 ps before the rising edge there.
+
+## First comparator latched before it stopped tracking
+When c1ltch was taken from a fast NAND, it rose before c1trk fell, so the latch pair started while the input pair still conducted. c1ltch's path now goes through a NAND2_2 with its inputs joined, whose slow fall puts c1ltch 30 to 60 ps after c1trk's fall (`latch` at every corner).
+
+## Latch bench load overstated
+The `latch` bench first carried 95 fF more on each preamplifier output, the review's estimate of the extracted load less the schematic's, and gave 22.6 mV of reset residue at ss_cold. The array bench measured the difference at under 2 fF at every corner once the dummies were listed in the schematic, so the added load was taken out, and the residue with the same switch fell to 10.1 mV.
+
+## Wider reset lost small decisions at ff_hot
+A reset switch of 24 um (and 48 um) cleared more of a full-scale step at ss_cold, but its channel charge lifts the preamplifier's output common mode at each rstb edge, and at ff_hot 3 (and 5) of 10 samples of 1 mV were decided wrong in `latch` with repeat=1. The 8 um switch is kept, and the residue row stays open (attempts record of the preamplifier reset).
+
+## First judged latch period after the operating point
+At ss_cold the first judged period of `latch` follows an operating point in which the first comparator is latched at 0.68 V, and its kick of about 2 mV is as large as the sample at the preamplifier's output, so small changes of the sources turned that period's decision either way. A defined start state moved the failure to ff_hot and was taken out. Not fixed; the final runs decide it right.

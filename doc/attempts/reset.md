@@ -1,0 +1,18 @@
+# Preamplifier reset at ss_cold
+
+The preamplifier's outputs are shorted by a pMOS switch while trk is high. After a full-scale step the switch must leave less than a tenth of the smallest overdrive sample (12.5 mV, so 1.25 mV at the preamplifier output) when trk falls, and the row `latch_repeat_errors` asks that a 1 mV sample whose sign repeats after an opposite full-scale step is decided right. The `latch` bench steps the held signal to the opposite full scale at each trk edge and returns it to the next sample 1 ns after the rising edge, so at 400 MS/s the reset has about 0.6 ns at ss_cold to clear the step before trk falls. The bench prints the residue as `reset_residue_mv` (row `preamp_reset_residue`).
+
+At ss_cold the outputs sit at about 0.60 V at balance and fall to 0.53 V while the step is applied, so the pMOS has a gate drive of only about 0.55 V against a threshold of about 0.45 V. Every figure below is from `signoff sim signoff/tokavel.toml latch --corner C --at repeat=R --samples 0` on the schematic slices, whose output capacitance is within 1 fF of the extracted array's (139 fF, the array bench's `out_cap_ff`), with the reworked clock generator.
+
+| Attempt | Reset switch | Residue at ss_cold | Repeat errors at ss_cold | ff_hot | Outcome |
+|---|---|---|---|---|---|
+| Kept | pMOS 8 um by 0.13 um | 29.5 mV (30.1 mV at repeat=1) | 3 of 10 | no wrong decision, residue 0.4 mV | the row stays open |
+| 1 | pMOS 24 um by 0.13 um, three fingers | 10.1 mV | 3 of 10 | 3 of 10 wrong at repeat=1 | rejected |
+| 2 | pMOS 48 um by 0.13 um, six fingers | 6.8 mV | 3 of 10 | 5 wrong at repeat=0 and at repeat=1 | rejected |
+| 3 | pMOS 24 um with an nMOS of 16 um by 0.13 um on trk in parallel | 3.6 mV | 1 of 10 | 2 wrong at repeat=1, residue 3.4 mV | rejected, needs a new port through the array |
+
+A 16 um switch gave 16.0 mV and 3 of 10 at ss_cold and 2 wrong decisions at ff_hot. At tt every version decides right.
+
+The waveforms of attempt 1 at ss_cold show the held signal settled within 0.1 mV by 1.4 ns after the rising edge and the preamplifier's difference decaying from 150 mV with a time constant of about 170 ps, which is the switch's on-resistance of about 1.2 kohm on the 139 fF output. A wider switch clears more of the step, but the wrong decisions at ss_cold stay at 3 of 10 down to a residue of 6.8 mV, so the residue is not their only cause: the first comparator's equaliser also kicks the preamplifier's outputs by 6 to 9 mV toward its last decision while they amplify. Widening the switch adds its channel charge, which lifts the outputs' common mode by 50 to 100 mV at each rstb edge at ff_hot and lowers the slice's gain while that kick is still on its outputs, so 1 mV samples are lost there. The nMOS of attempt 3 conducts about as well as the pMOS at 0.55 V but releases its charge at trk's fall, 80 ps before the pMOS, which leaves a differential kick. The 8 um switch is kept, because it is the only size with no wrong decision at tt and ff_hot.
+
+A reset that meets the row at every corner needs more conductance without more channel charge on the outputs. Two directions are left: a complementary switch whose halves open together, with charge-cancelling half-size devices on both phases (a new rst port through the array and a redraw), or a higher output common mode at ss_cold, which the stack at ss_cold leaves little room for. Both rows, `preamp_reset_residue` and `latch_repeat_errors`, stay open with the figures of the kept switch.
