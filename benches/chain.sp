@@ -11,11 +11,11 @@
 .param vcm=0.21 vspan=0.491 rref=2
 .param tper=2.5n tedge=50p
 
-* phase edges at ss_cold, 50 % points after the rising clock edge, from the latch bench on the
-* schematic with the clock generator of the README's phase table; update them with that table
-.param c1trk_fall=0.388n c1trk_rise=2.095n c1ltch_rise=0.454n c1ltch_fall=2.170n
-.param c1eqb_fall=2.119n c1eqb_rise=2.531n c2clk_rise=1.686n c2clk_fall=2.007n
-.param trk_rise=0.694n trk_fall=1.599n rstb_fall=0.857n rstb_rise=1.761n
+* phase edges at ss_cold, 50 % points after the rising clock edge, read from the latch bench on
+* the schematic; they must follow the clock generator whenever it changes
+.param c1trk_fall=0.417n c1trk_rise=2.112n c1ltch_rise=0.474n c1ltch_fall=1.920n
+.param c1eqb_fall=1.956n c1eqb_rise=2.328n c2clk_rise=1.711n c2clk_fall=1.997n
+.param trk_rise=0.753n trk_fall=1.619n rstb_fall=0.775n rstb_rise=1.652n
 
 * staircase level changes, while the preamplifiers are reset
 .param tchange=0.95n
@@ -131,7 +131,7 @@ cwq therm15 vss 5f
 
 * Sparse for the DC sweep, as KLU lost the operating point of some mismatch samples in the
 * thresholds bench. The transient switches to KLU, 3.5 times faster than Sparse here, at
-* reltol=1e-3, which takes 2.5 minutes against 4.6 at 1e-4. At nominal matching the looser
+* reltol=1e-3, which takes 3.3 minutes against 5.3 at 1e-4. At nominal matching the looser
 * tolerance moved the clocked threshold by 0.03 mV and each threshold after a decision of one sign
 * by at most 0.13 mV.
 .option sparse reltol=1e-4

@@ -25,7 +25,9 @@ vd vd 0 pwl(
 vcm cm 0 {vcm}
 ep srcp cm vd 0 0.5
 en srcn cm vd 0 -0.5
-.tran 10p {40/fclk}
+* 20 ps largest step, as in the sine decks; 10 ps gave the same decisions and skew within 0.3 ps
+* at tt and took a third more time
+.tran 20p {40/fclk}
 
 .control
 set num_threads=1

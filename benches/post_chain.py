@@ -16,6 +16,8 @@ from tokavel.measure import LSB, MeasureError, Post, read_table
 
 # decisions that follow the start from the DC state are not judged
 SETTLE = 2
+# levels of the deck's staircase after them, up and back down
+LEVELS = 25
 SUMMARY = ("dc_threshold_mv", "clocked_threshold_mv", "clocked_minus_dc_mv",
            "after_low_minus_dc_mv", "after_high_minus_dc_mv", "memory_mv", "comp1_offset_mv")
 
@@ -37,9 +39,9 @@ def main(post):
 
     # Check the staircase is centred on the DC threshold
     result = chain_decisions(tran)
-    if result["level"].size <= SETTLE + 2:
+    if result["level"].size != SETTLE + LEVELS:
         raise MeasureError(f"{tran.path}: {result['level'].size} decisions, "
-                           f"more than {SETTLE + 2} needed")
+                           f"{SETTLE + LEVELS} expected")
     rows = {name: values[SETTLE:] for name, values in result.items()}
     centre = 0.5 * (rows["level"].min() + rows["level"].max())
     if abs(centre - dc["threshold"]) > 0.05e-3:

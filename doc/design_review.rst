@@ -364,3 +364,97 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - ``encoder_reset`` is met (0 unknown bits after reset). The input delays wait on the flow, in ``signoff/pending`` as ``encoder_flow_input_delays``.
 
 Checked and found sound by the reviewer: the decoding of c2clk and c1eqb at both clock edges, the break-before-make of the steering at the rising edge, the regeneration time to c2clk (6 to 7 time constants at every corner), the StrongARM's window, offset, memory and kickback, the SR latch and the encoder's sampling of q, the equaliser's charge injection, the polarity and matching of the neutralisation capacitors, and the crossed ring closure.
+
+Review of the corners work
+--------------------------
+
+The state with the reworked comparators, the replica-biased slice, the XSPICE encoder and the drawn preamplifier array was reviewed as at a design review: the netlists of every block, the extracted array's netlist, the latch waveforms at ss_cold, one slice's layout, a whole CI run, 190.625 MHz records at ss_cold and ff_hot, and the converter run with the extracted array. One fresh reviewer hunted faults at the limits. The state column gives the repair and the run that shows it. Figures are at nominal matching and from the extracted array wherever the bench holds the array (``th``, ``thresholds``, ``array``, ``overdrive``, ``sine_lf``, ``sine_hf``); ``latch`` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Y1
+     - Magic's netlist of the array has one device a finger (2,613 MOS instances against 429 in the schematic) and made a 12 ns window of the converter take 79 s against 34 s, so the converter benches still simulated the schematic array.
+     - Blocks every row that the specification judges on the extracted array, and the CI time
+     - Merge the parallel fingers of each device into one multi-finger instance, keep every capacitor, and give the result to signoff as the array's extraction.
+     - ``tests/test_merge.py``; the converter benches on the merged netlist; CPU time of each bench in the README.
+     - Fixed. ``make extract`` runs ``signoff extract`` and ``scripts/merge_fingers.py`` (2,613 fingers into 665 instances), both configurations name the merged netlist in the array's ``extracted`` key, so signoff still matches it to the schematic and checks its capacitance, and ``th``, ``thresholds``, ``overdrive``, ``sine_lf``, ``sine_hf`` and ``chain`` simulate it. The thresholds bench reads the diode currents from copies of the diodes, because the extraction renumbers the devices.
+   * - Y2
+     - Dummy fingers with drain, gate and source on each preamplifier output, and a 25 um2, 245 um diffusion lump on one of them, were estimated to load each output with about 225 fF against 130 fF in the schematic.
+     - Slows the reset and amplification
+     - Tie each dummy's gate and outer diffusion to its own rail, find whether the lump is real, keep the output lines apart.
+     - ``array`` prints ``out_cap_ff`` of slice 16's outputs; ``make output-load`` runs it on the extracted array and on the schematic.
+     - Fixed. The lump was not diffusion: for a dummy whose drain and source were one node, Magic's netlister wrote the output net's Metal1 area and perimeter (25.58 um2, 247.5 um) as its junction, about 26 fF on every output. Every dummy now has its gate and outer diffusion on its rail and is listed in the slice's schematic, the pair row has a tie of its own, and each output's extracted junction equals its drawn Activ (37.8 um2, 183 um). ``out_cap_ff`` is 139.8 to 140.2 fF extracted against 139.1 fF in the schematic at tt, 139.2 to 139.6 against 138.4 fF at ss_cold and 141.2 to 141.6 against 140.5 fF at ff_hot. Shield tracks keep the outputs' coupling to each other at 4.2 fF.
+   * - Y3
+     - The preamplifier's pMOS reset, at the 0.6 V output level of ss_cold, leaves about 15 mV of a full-scale step when trk falls, and 1 mV samples whose sign repeats after an opposite step are decided wrong 3 times in 10.
+     - Wrong decisions after large steps at ss_cold
+     - A reset that leaves under a tenth of the smallest overdrive sample at every corner, then the array redrawn.
+     - ``latch`` prints ``reset_residue_mv`` (row ``preamp_reset_residue``, at most 1.25 mV); ``latch_repeat_errors``; ``overdrive``.
+     - Open, three attempts in the attempts record of the preamplifier reset. Switches of 24 and 48 um cut the residue at ss_cold from 29.5 mV to 10.1 and 6.8 mV but still gave 3 wrong decisions in 10 there, and their channel charge gave 3 and 5 wrong decisions at ff_hot. A complementary switch reached 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The 8 um switch is kept, with no wrong decision at tt and ff_hot. Both rows stand in ``signoff/pending``.
+   * - Y4
+     - The followers' longer current source, which meets ``th_gain``, was taken back because with it the planted neutralisation fault stopped the latch post with an error.
+     - ``th_gain`` open with a fix in hand
+     - Restore the source, and count a first comparator that has not regenerated at the c2clk edge as a wrong decision.
+     - ``th`` at every corner and crossing; the planted fault through ``latch_errors``.
+     - Fixed. The source is 980 um by 1 um at 0.35 mA, and ``th_gain`` is 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings. A period whose first comparator holds less than 0.1 V of the right sign at c2clk counts as a wrong decision, with tests of a period that never regenerates and one that regenerates the wrong way.
+   * - Y5
+     - The StrongARM's window and the equaliser pulse ran in series after the falling edge, so at ss, 1.08 V, 85 C c1eqb ended 127 ps after the next rising edge, and the first comparator kept memory of its last decision with ss transistors and bcs passives.
+     - Wrong decisions at slow crossings and at 500 MS/s
+     - A c2clk window set from the StrongARM's decision at the slowest crossing, and an equaliser sized for what it must clear.
+     - ``latch`` prints ``track_window_ps``, row ``latch_track_window`` (at least 450 ps, three of the first comparator's input time constants of 110 to 160 ps).
+     - Fixed at 400 MS/s. The equaliser now starts a dlygate4sd1 after the falling edge, 1.5 times the StrongARM's slowest decision (160 ps) after c2clk rises, c2clk falls inside the pulse, and the pulse lasts 370 ps at ss_cold from two NAND2_2, two inv_8 and five inv_16. The track window is 806, 588 and 910 ps at tt, ss_cold and ff_hot and 564, 786, 937, 588 and 909 ps at the five crossings, and ``latch`` decides every sample at repeat=0 at all of them. At 500 MS/s the equaliser still ends 102 ps after the rising edge at ss_cold and 122 ps after it at ss, 1.08 V, 85 C, leaving track windows of 338 and 313 ps, and ``latch`` at repeat=0 decides every sample there too.
+   * - Y6
+     - The sign-off started its four 128-sample sine runs last, because it runs in the order of the locked rows.
+     - CI time
+     - The locked file lists the sine rows first.
+     - Whole CI time in the README.
+     - Fixed by copying the lock again.
+
+Review of the reset, clock window and extraction repairs
+--------------------------------------------------------
+
+Before the repairs above were signed off, the amended plan (the wider reset, the dummies on their rails, the replica's wider current source, the longer follower source, the new clock phases with their times at the three corners, and the merged extraction) was reviewed by one fresh reviewer who had only the specification and the plan, with small ngspice runs of the reviewer's own sizing. The reviewer's runs used a follower of 400 um by 0.5 um on a 150 fF hold capacitor, the plan's starting point, where the sources have 320 um by 0.3 um on 0.6 pF. The figures in the failing cases are the reviewer's; the state names the project's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 23 20 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - Z1
+     - The 24 um pMOS reset has 1.9 kohm at the 0.60 V output level of ss_cold and 10.9 kohm at the 0.53 V it reaches while a full-scale step is applied, and it conducts only near the foot of rstb's edge, so a 1 mV sample after an opposite full-scale step leaves 3.9 to 4.5 mV of the wrong sign when trk falls. The reset gates are 1.45 pF when on, not 0.75 pF.
+     - Breaks the reset requirement at ss_cold and the repeated-sign decisions there
+     - A complementary reset with an nMOS of the same size on an active-high phase, its driver's edge matched to rstb's, both drivers sized for about 1.6 pF.
+     - ``latch`` at ss_cold and at ss, 1.08 V, 85 C with the residue printed and repeated-sign samples.
+     - Open. It agrees with the three recorded attempts: the 24 um switch was taken back to 8 um because of ff_hot, and a complementary switch on trk, whose edge is 80 ps ahead of rstb's, gave 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The edge-matched complementary reset needs a new port through the array and a redraw and is the next step (``preamp_reset_residue`` and ``latch_repeat_errors`` in ``signoff/pending``).
+   * - Z2
+     - With a follower of 400 um by 0.5 um on a 150 fF hold capacitor, the follower's 1.5 pF of gate dominates the hold node, and at 190.625 MHz the held sample is 1.2 to 1.4 times too large, 17.7 dB of SNDR at tt.
+     - Would block ``sndr_190m``
+     - A smaller follower and a larger hold capacitor.
+     - ``sine_hf`` at tt.
+     - Not a fault of the sources, whose hold capacitor is 0.6 pF, four times the reviewer's, against a follower of 320 um by 0.3 um, 96 um2 of gate against the reviewer's 200 um2. ``sine_hf`` on the extracted array meets ``sndr_190m`` (README, CI run).
+   * - Z3
+     - At a diode current of 9.4 uA the slice's output resistance is 3.3 to 4.2 kohm, so R1/R0 is 0.8 to 1.45 against the 0.1 to 0.15 budgeted, the preamplifier network alone filters to about 0.5, and the preamplifier settles with 0.46 to 0.85 ns against the 0.4 ns budget.
+     - Thins the margin of ``averaging_ratio``, DNL and INL
+     - Budget against the real load, or raise the diode current together with the pair's gm.
+     - ``thresholds`` over 20 seeds at every corner.
+     - Known and measured. The first comparator's network carries the rest of the filtering (review W4), and over 20 seeds on the extracted array the ratio and INL are met at every corner with the margins the README gives. The settling budget is not a row; the preamplifier is reset, not settled, and the latch and overdrive rows are judged on its real settling.
+   * - Z4
+     - The plan names the reset phase rst (active high) in the array and clock generator, while the slice's pin is rstb; a bench that holds "rst low" on the rstb pin shorts every slice.
+     - Would void the threshold rows
+     - One name and polarity, rstb, throughout.
+     - Reading the sources.
+     - Not a fault of the sources: the array, the clock generator, the top level and every bench use rstb (active low), and ``thresholds``, ``th`` and ``array`` hold it at vdda. The plan's wording is older than the pin.
+
+Checked and found sound by the reviewer: the ladder scaling and the top code at ss_cold, the track-and-hold's DC range at ss_cold with the 980 um source, the clock order (break before make, first comparator latched 140 to 280 ps before trk rises, reset ending 50 to 80 ps after sampling, over 1.2 ns of regeneration before c2clk, the track windows), the thermometer's arrival at the encoder, the common-mode kick at the reset's release, the dummies on their rails, the symmetry of the reset between outp and outn, the tap kickback, the merged extraction's junction areas, and the power.

@@ -233,6 +233,15 @@ def test_post_chain_threshold_beyond_the_staircase(tmp_path):
     assert "clocked_threshold_mv" not in figures(result.stdout)
 
 
+def test_post_chain_short_record(tmp_path):
+    print("chain: record that ends before the staircase does")
+    dc_record(tmp_path / "chain_dc.txt", 0.0, 0.0)
+    chain_record(tmp_path / "chain_tran.txt", 0.0, 0.3e-3, 0.0, levels=LEVELS[:20])
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "20 decisions, 27 expected" in result.stderr
+
+
 def test_post_chain_staircase_off_centre(tmp_path):
     print("chain: staircase not centred on the DC threshold")
     dc_record(tmp_path / "chain_dc.txt", 1e-3, 1e-3)

@@ -1,6 +1,6 @@
 # Corner crossings
 
-These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings, outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. Every run simulated the schematics, as signoff printed ("Schematic of th, bias, ..."). The figures and verdicts in the tables are copied from what `signoff sim` printed. A run that missed a row ended with exit code 1, and the others with 0.
+These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings, outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. The `th` and `thresholds` runs were made while the preamplifier's reset switch was 24 um wide (the first reset attempt); both benches hold the reset off, so the switch's width does not enter their DC figures. The `latch` runs are of the sources as they are, with the 8 um switch.
 
 | Crossing | Corner and override | What run.sp simulated |
 |---|---|---|
@@ -10,55 +10,49 @@ These runs take the three short benches of the converter (`th`, `thresholds` and
 | 4 | `--corner ss_bcs` of `doc/crossings.toml` | ss, 1.08 V, 0 C, res bcs, cap bcs, hbt bcs, vddd = 1.08 |
 | 5 | `--corner ff_wcs` of `doc/crossings.toml` | ff, 1.32 V, 85 C, res wcs, cap wcs, hbt wcs, vddd = 1.32 |
 
-The third column is read from the header and parameters of each generated `run.sp`. The option `--at vdd=1.08` sets the parameter vdd and leaves the corner's own parameter vddd at 1.32, so crossing 2 ran with vdd = 1.08 and vddd = 1.32. None of the three benches reads vddd. Their circuits, including the standard cells of the clock generator, are all fed from vdda, which the benches set to vdd, so crossing 2 is a true 1.08 V run.
+The option `--at vdd=1.08` sets the parameter vdd and leaves the corner's own parameter vddd at 1.32, so crossing 2 ran with vdd = 1.08 and vddd = 1.32. None of the three benches reads vddd, and their circuits, the clock generator's standard cells included, are all fed from vdda, which the benches set to vdd. The file `doc/crossings.toml` includes `signoff/tokavel.toml` and adds the corners ss_bcs and ff_wcs with the supply, temperature and vddd of ss_cold and ff_hot.
 
-The locked limits file has no corner that pairs one process with the other side's passives. A configuration may add corners, because included files add up. The file `doc/crossings.toml` includes `signoff/tokavel.toml` and adds the corners ss_bcs and ff_wcs with the supply, temperature and vddd of ss_cold and ff_hot, and `signoff validate doc/crossings.toml` accepted it. The hbt setting of these two corners follows the passives. It has no effect, because the design has no bipolar transistors.
+## Track-and-hold
 
-The track-and-hold bench (`th`) judges one row, th_gain, at least 0.97.
-
-| Crossing | Command | Figures | Verdict |
-|---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml th --corner ss_cold --at temp=85 --samples 0 -j 1` | gain_min=0.95593, gain_mid=0.97281, cm_v=0.70543 | th_gain missed, 0.955929 |
-| 2 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | gain_min=0.96799, gain_mid=0.97393, cm_v=0.61823 | th_gain missed, 0.96799 |
-| 3 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at temp=0 --samples 0 -j 1` | gain_min=0.97397, gain_mid=0.97641, cm_v=0.66829 | th_gain met, 0.973974 |
-| 4 | `signoff sim doc/crossings.toml th --corner ss_bcs --samples 0 -j 1` | gain_min=0.95153, gain_mid=0.97109, cm_v=0.74118 | th_gain missed, 0.951528 |
-| 5 | `signoff sim doc/crossings.toml th --corner ff_wcs --samples 0 -j 1` | gain_min=0.97446, gain_mid=0.97711, cm_v=0.62928 | th_gain met, 0.974461 |
-
-The thresholds bench judges four rows at nominal matching. These are threshold_inl_nominal (inl_lsb from -0.1 to 0.1), threshold_slope_first and threshold_slope_last (slope ratios from 0.7 to 1.3) and preamp_diode_current (diode_ua from 7.05 to 11.75 uA). The rows threshold_dnl, threshold_inl and averaging_ratio need 20 mismatch samples, which `--samples 0` leaves out, so dnl_lsb and the sigma figures were printed and not judged. The last column gives the diode currents at the crossings of slices 1, 16 and 31 that the post script logged.
-
-| Crossing | Command | Figures | Verdict | Diode currents (uA) |
-|---|---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.0084628..0.057408, inl_lsb=-0.082207..0.082207, sigma_ratio=4.4484, avg_sigma_mv=1.3681, raw_sigma_mv=0.30755, shift1_lsb=0.021085, shift31_lsb=-0.021085, slope1_ratio=0.95542, slope31_ratio=0.95542, step_mv=24.965, gain_error_pct=-0.14057, diode_ua=6.584..7.6778 | threshold_inl_nominal met, 0.0822069 LSB. threshold_slope_first met, 0.955425. threshold_slope_last met, 0.955425. preamp_diode_current missed, 6.58397 uA, 1 of 2 values outside | d1p 6.69, d1n 6.58, d16p 7.68, d16n 7.68, d31p 6.58, d31n 6.69 |
-| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0055716..0.042501, inl_lsb=-0.056573..0.056573, sigma_ratio=15.774, avg_sigma_mv=0.92307, raw_sigma_mv=0.058518, shift1_lsb=0.14473, shift31_lsb=-0.14473, slope1_ratio=0.98052, slope31_ratio=0.98052, step_mv=24.759, gain_error_pct=-0.96484, diode_ua=7.6955..8.7931 | threshold_inl_nominal met, 0.0565731 LSB. threshold_slope_first met, 0.980515. threshold_slope_last met, 0.980515. preamp_diode_current met, 7.69551 uA | d1p 7.78, d1n 7.70, d16p 8.79, d16n 8.79, d31p 7.70, d31n 7.78 |
-| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0039362..0.033261, inl_lsb=-0.042174..0.042174, sigma_ratio=15.913, avg_sigma_mv=0.67352, raw_sigma_mv=0.042324, shift1_lsb=0.23292, shift31_lsb=-0.23292, slope1_ratio=0.97955, slope31_ratio=0.97955, step_mv=24.612, gain_error_pct=-1.5528, diode_ua=6.8744..7.4808 | threshold_inl_nominal met, 0.0421742 LSB. threshold_slope_first met, 0.979552. threshold_slope_last met, 0.979552. preamp_diode_current missed, 6.87441 uA, 1 of 2 values outside | d1p 6.94, d1n 6.87, d16p 7.48, d16n 7.48, d31p 6.87, d31n 6.94 |
-| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0084162..0.062504, inl_lsb=-0.087205..0.087205, sigma_ratio=3.5717, avg_sigma_mv=1.4227, raw_sigma_mv=0.39832, shift1_lsb=-0.031182, shift31_lsb=0.031182, slope1_ratio=0.92158, slope31_ratio=0.92158, step_mv=25.052, gain_error_pct=0.20788, diode_ua=5.139..5.7385 | threshold_inl_nominal met, 0.0872049 LSB. threshold_slope_first met, 0.921577. threshold_slope_last met, 0.921577. preamp_diode_current missed, 5.13895 uA, 2 of 2 values outside | d1p 5.23, d1n 5.14, d16p 5.74, d16n 5.74, d31p 5.14, d31n 5.23 |
-| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0033565..0.029996, inl_lsb=-0.037403..0.037403, sigma_ratio=16.878, avg_sigma_mv=0.59053, raw_sigma_mv=0.034988, shift1_lsb=0.27332, shift31_lsb=-0.27332, slope1_ratio=0.99617, slope31_ratio=0.99617, step_mv=24.544, gain_error_pct=-1.8221, diode_ua=8.4258..9.2954 | threshold_inl_nominal met, 0.0374032 LSB. threshold_slope_first met, 0.996168. threshold_slope_last met, 0.996168. preamp_diode_current met, 8.42583 uA | d1p 8.50, d1n 8.43, d16p 9.30, d16n 9.30, d31p 8.43, d31n 8.50 |
-
-The latch bench judges latch_errors (at most 0), latch_equal (at most 100 ps) and latch_swing (at least 0.3 V). The figures regeneration_ps and regeneration_tau_ps are printed and not judged.
+The bench judges th_gain, at least 0.97. Its figures are DC, so the passive corner does not move them, and crossings 4 and 5 repeat ss_cold and ff_hot.
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --samples 0 -j 1` | strobe_swing_v=0.44622, regeneration_ps=570.19, regeneration_tau_ps=211.27, errors=0, equal_ps=90 | latch_errors met, 0. latch_equal met, 90 ps. latch_swing met, 0.446221 V |
-| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | strobe_swing_v=0.39207, regeneration_ps=748.66, regeneration_tau_ps=216.6, errors=0, equal_ps=60 | latch_errors met, 0. latch_equal met, 60 ps. latch_swing met, 0.392067 V |
-| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --samples 0 -j 1` | strobe_swing_v=0.51381, regeneration_ps=470.72, regeneration_tau_ps=155.59, errors=0, equal_ps=35 | latch_errors met, 0. latch_equal met, 35 ps. latch_swing met, 0.513806 V |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --samples 0 -j 1` | strobe_swing_v=-0.31627, regeneration_ps=822.57, regeneration_tau_ps=229.13, errors=1, equal_ps=95 | latch_errors missed, 1. latch_equal met, 95 ps. latch_swing missed, -0.316265 V |
-| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --samples 0 -j 1` | strobe_swing_v=0.51525, regeneration_ps=528, regeneration_tau_ps=180.31, errors=0, equal_ps=40 | latch_errors met, 0. latch_equal met, 40 ps. latch_swing met, 0.515252 V |
+| 1 | `signoff sim signoff/tokavel.toml th --corner ss_cold --at temp=85 --samples 0 -j 1` | gain_min=0.97263, gain_mid=0.98074, cm_v=0.67932 | th_gain met, 0.972628 |
+| 2 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | gain_min=0.97685, gain_mid=0.98062, cm_v=0.59041 | th_gain met, 0.97685 |
+| 3 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at temp=0 --samples 0 -j 1` | gain_min=0.97996, gain_mid=0.98189, cm_v=0.64306 | th_gain met, 0.979961 |
+| 4 | `signoff sim doc/crossings.toml th --corner ss_bcs --samples 0 -j 1` | gain_min=0.9701, gain_mid=0.97981, cm_v=0.72023 | th_gain met, 0.970098 |
+| 5 | `signoff sim doc/crossings.toml th --corner ff_wcs --samples 0 -j 1` | gain_min=0.97993, gain_mid=0.98216, cm_v=0.59928 | th_gain met, 0.979927 |
 
-The next table is read from `latch.txt` of each latch run for the period whose clock falls at 26.25 ns and rises again at 27.5 ns. Each time is where a phase crosses half of vdda, in ps after the start of the clock source's 50 ps ramp. The source itself crosses half supply 25 ps after that start. The first seven columns count from the falling edge at 26.25 ns, and the last three from the rising edge at 27.5 ns. The swing is c1p minus c1n at the rising c2clk edge. The sample latched in this period is -1 mV, so a correct swing is negative.
+## Thresholds
 
-| Crossing | trk falls | c2clk rises | c2clk falls | c1trk rises | c1eqb falls | c1ltch falls | c1eqb rises | c1trk falls | c1ltch rises | trk rises | Swing at c2clk |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 372 | 459 | 793 | 875 | 902 | 948 | 1377 | 410 | 479 | 730 | -510.1 mV |
-| 2 | 251 | 303 | 535 | 583 | 613 | 628 | 962 | 280 | 325 | 504 | -436.9 mV |
-| 3 | 184 | 220 | 375 | 409 | 427 | 438 | 657 | 203 | 232 | 350 | -541.8 mV |
-| 4 | 374 | 461 | 782 | 870 | 894 | 944 | 1307 | 413 | 479 | 719 | -500.8 mV |
-| 5 | 190 | 228 | 398 | 431 | 452 | 461 | 727 | 210 | 243 | 373 | -532.7 mV |
+The bench judges threshold_inl_nominal (from -0.1 to 0.1 LSB), threshold_slope_first and threshold_slope_last (from 0.7 to 1.3) and preamp_diode_current (from 7.05 to 11.75 uA) at nominal matching. The mismatch rows need 20 samples, which `--samples 0` leaves out, so dnl_lsb and the sigma figures are printed and not judged.
 
-At every crossing c2clk ends before c1eqb starts, with 109, 78, 52, 112 and 54 ps to spare at crossings 1 to 5. At crossings 2, 3 and 5 c1eqb ends 288, 593 and 523 ps before the next rising edge. At the two ss crossings it does not. The equaliser ends 1377 ps after the falling edge at crossing 1 and 1307 ps at crossing 4, which is 127 and 57 ps after the next rising edge at 27.5 ns. This breaks the rule that c1eqb must end before the next rising edge, although the pulse still ends before c1trk falls and c1ltch rises in the next period. The same timing holds in every period of both ss records. At every crossing c1trk rises 29 to 74 ps before c1ltch falls, so track and latch overlap briefly after c2clk has already ended. No decision is read during that overlap, and it does not look wrong. The rising edge keeps its break before make, with c1ltch rising 29 to 69 ps after c1trk falls.
+| Crossing | Command | Figures | Verdict |
+|---|---|---|---|
+| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.007778..0.056677, inl_lsb=-0.080187..0.080187, sigma_ratio=19.241, avg_sigma_mv=1.3127, raw_sigma_mv=0.068224, shift1_lsb=0.025541, shift31_lsb=-0.025541, slope1_ratio=0.98542, slope31_ratio=0.98542, step_mv=24.957, gain_error_pct=-0.17027, diode_ua=8.0404..9.8211, comp1_diode_ua=2.266..2.4655 | threshold_inl_nominal met, 0.0801875. threshold_slope_first met, 0.985419. threshold_slope_last met, 0.985419. preamp_diode_current met, 8.04037 |
+| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0052444..0.043131, inl_lsb=-0.056789..0.056789, sigma_ratio=9.2438, avg_sigma_mv=0.91234, raw_sigma_mv=0.098698, shift1_lsb=0.1206, shift31_lsb=-0.1206, slope1_ratio=1.0013, slope31_ratio=1.0013, step_mv=24.799, gain_error_pct=-0.804, diode_ua=9.3095..11.155, comp1_diode_ua=4.188..4.402 | threshold_inl_nominal met, 0.0567888. threshold_slope_first met, 1.00128. threshold_slope_last met, 1.00128. preamp_diode_current met, 11.1546 |
+| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0041861..0.03611, inl_lsb=-0.046298..0.046298, sigma_ratio=76.065, avg_sigma_mv=0.73745, raw_sigma_mv=0.0096951, shift1_lsb=0.17514, shift31_lsb=-0.17514, slope1_ratio=0.98451, slope31_ratio=0.98451, step_mv=24.708, gain_error_pct=-1.1676, diode_ua=8.8335..9.6331, comp1_diode_ua=3.0055..3.0819 | threshold_inl_nominal met, 0.0462984. threshold_slope_first met, 0.984509. threshold_slope_last met, 0.984509. preamp_diode_current met, 8.83353 |
+| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0079487..0.063382, inl_lsb=-0.08797..0.08797, sigma_ratio=7.2876, avg_sigma_mv=1.4097, raw_sigma_mv=0.19344, shift1_lsb=-0.015374, shift31_lsb=0.015374, slope1_ratio=0.93942, slope31_ratio=0.93942, step_mv=25.026, gain_error_pct=0.10249, diode_ua=6.9497..7.8712, comp1_diode_ua=0.76582..0.84714 | threshold_inl_nominal met, 0.0879699. threshold_slope_first met, 0.939419. threshold_slope_last met, 0.939419. preamp_diode_current missed, 6.94968 |
+| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0032805..0.031002, inl_lsb=-0.038575..0.038575, sigma_ratio=4.3688, avg_sigma_mv=0.59824, raw_sigma_mv=0.13693, shift1_lsb=0.21498, shift31_lsb=-0.21498, slope1_ratio=1.0128, slope31_ratio=1.0128, step_mv=24.642, gain_error_pct=-1.4332, diode_ua=10.272..11.7, comp1_diode_ua=5.1979..5.3006 | threshold_inl_nominal met, 0.0385749. threshold_slope_first met, 1.01284. threshold_slope_last met, 1.01284. preamp_diode_current met, 11.7001 |
 
-The track-and-hold missed th_gain at three crossings. gain_min was 0.95593 at crossing 1 (ss, 1.08 V, 85 C), 0.96799 at crossing 2 (ff, 1.08 V, 85 C) and 0.95153 at crossing 4 (ss with bcs passives) against at least 0.97. It met the row at crossing 3 (0.97397) and crossing 5 (0.97446). The threshold arrays met the INL and both slope rows at all five crossings, with INL within 0.088 LSB and slope ratios from 0.92 to 1.00. The preamplifier diode current missed preamp_diode_current at crossing 1 (6.58 to 6.69 uA at slices 1 and 31), crossing 3 (6.87 to 6.94 uA at slices 1 and 31) and crossing 4, where all three slices lay between 5.14 and 5.74 uA against at least 7.05 uA. The comparators and clock generator met every latch row at crossings 1, 2, 3 and 5. At crossing 4 the latch bench made one wrong decision and latch_swing was -0.316 V. The wrong decision is the -1 mV sample latched at 5.48 ns and strobed at 6.71 ns, which the first comparator regenerated to +316 mV. The equaliser pulse before it lasted 413 ps at crossing 4 and left the first comparator's outputs 37.6 mV apart at its end at 5.05 ns, in the sign of the previous decision. They were still 6.6 mV apart in that sign when c1trk fell, so the -1 mV sample could not overturn them. At crossing 1 the pulse lasted 474 ps and joined the outputs to within 0.03 mV. The equaliser ending after the next rising edge is therefore seen at both ss crossings, and the decision fails only at crossing 4, where the pulse is shorter.
+## Comparator latch
 
-All fifteen runs completed. The `th` runs took 4 to 5 s, the `thresholds` runs 26 to 33 s and the `latch` runs 24 to 29 s. ngspice printed vmax warnings from the rppd resistor model in some `thresholds` and `latch` runs (226 lines at crossing 5 of `thresholds`, none at all in the `th` runs). No run printed any other warning or error, and signoff voided none. The encoder benches were not run, because they have no corners. The converter benches sine_hf, sine_lf and overdrive, the mismatch samples and the locked corners tt, ss_cold and ff_hot were not run for this record. The extracted array was not simulated, because these benches use the schematics.
+The bench judges latch_errors (at most 0), latch_equal (at most 100 ps), latch_swing (at least 0.3 V), latch_track_window (at least 450 ps) and preamp_reset_residue (at most 1.25 mV) with alternating samples (`repeat=0`), and latch_repeat_errors (at most 0) with repeated signs (`repeat=1`), at 400 MS/s. The repeated-sign case ran at crossing 4, where the reset is weakest.
 
-The runs were made on the circuits of this source before the `latch` bench gained its case with repeated signs (`repeat=1`), so the latch rows here are those of the alternating pattern, and the repeated-sign case was not run at the crossings. The misses stand in `signoff/pending`: `crossing_latch_ss_bcs` for the wrong decision at crossing 4, `crossing_th_gain` for the track-and-hold, and `tokavel:spec:preamp_diode_current`, which also misses at the locked corners tt and ss_cold. None of them is yet a project row with an `at` on a corner.
+| Crossing | Command | Figures | Verdict |
+|---|---|---|---|
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.44569, regeneration_ps=583.99, regeneration_tau_ps=218.41, errors=0, equal_ps=90, reset_residue_mv=3.9274, track_window_ps=563.67 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.445694. latch_track_window met, 563.672. preamp_reset_residue missed, 3.92735 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.41727, regeneration_ps=685.17, regeneration_tau_ps=213.31, errors=0, equal_ps=55, reset_residue_mv=0.44512, track_window_ps=786.43 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.417268. latch_track_window met, 786.432. preamp_reset_residue met, 0.445117 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51602, regeneration_ps=477.01, regeneration_tau_ps=155.2, errors=0, equal_ps=40, reset_residue_mv=0.25277, track_window_ps=937.29 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.516019. latch_track_window met, 937.293. preamp_reset_residue met, 0.252771 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.40928, regeneration_ps=525.43, regeneration_tau_ps=199.06, errors=0, equal_ps=95, reset_residue_mv=29.597, track_window_ps=588.11 | latch_errors met, 0. latch_equal met, 95. latch_swing met, 0.409279. latch_track_window met, 588.107. preamp_reset_residue missed, 29.5968 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51988, regeneration_ps=522.12, regeneration_tau_ps=178.25, errors=0, equal_ps=40, reset_residue_mv=0.34868, track_window_ps=909.57 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.51988. latch_track_window met, 909.574. preamp_reset_residue met, 0.348681 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.41263, regeneration_ps=478.86, regeneration_tau_ps=191.67, errors=3, equal_ps=95, reset_residue_mv=29.558, track_window_ps=588.11 | latch_repeat_errors missed, 3 |
 
+## Findings
+
+The track-and-hold meets th_gain at every crossing, with its lowest gain, 0.9701, at the ss crossings as at ss_cold. The threshold arrays meet the INL and slope rows at every crossing, with INL within 0.088 LSB. The preamplifier's diode current misses its band at crossing 4 (6.95 uA at slices 1 and 31, against 7.05 uA) and reaches 11.70 uA at crossing 5, just under 11.75 uA: with ss transistors and bcs passives the averaging resistors are lowest, so the unbalanced neighbours push the most current into a balanced slice. The spread over the corners and crossings, 6.95 to 11.70 uA, is as wide as the 25 % band, so no replica ratio centres it, and the miss stands in `signoff/pending` as `crossing_diode_current`.
+
+The comparators decide every sample at every crossing with alternating signs, and the first comparator's track window is at least 564 ps (crossing 1), so the equaliser ends well before the rising edge at all five. The reset leaves 29.6 mV at crossing 4 and 3.9 mV at crossing 1, and at crossing 4 three of ten repeated-sign samples are decided wrong, as at ss_cold; both misses stand in `signoff/pending` with the locked corners' figures (`preamp_reset_residue`, `latch_repeat_errors`).
+
+All sixteen runs completed with no simulator error, and signoff voided none. The converter benches, the mismatch samples and the encoder benches were not run at the crossings.

@@ -158,3 +158,6 @@ A reset switch of 24 um (and 48 um) cleared more of a full-scale step at ss_cold
 
 ## First judged latch period after the operating point
 At ss_cold the first judged period of `latch` follows an operating point in which the first comparator is latched at 0.68 V, and its kick of about 2 mV is as large as the sample at the preamplifier's output, so small changes of the sources turned that period's decision either way. A defined start state moved the failure to ff_hot and was taken out. Not fixed; the final runs decide it right.
+
+## Converter runs timed out in CI
+The first whole `bash .ci/run` with the extracted array in the converter benches voided `sine_hf`, two `sine_lf` runs and all six `overdrive` runs: ngspice had not finished after the benches' 30 and 10 minutes. Fourteen ngspice processes shared the eight cores in that run (the sign-off's eight and six of other work), and the extracted array's 7,300 capacitors lengthen each run; `sine_lf` at ss_cold finished in 28 minutes there against 18 minutes on a machine with five runs side by side. The benches' time-outs are now 45 minutes for the sines and 20 for `overdrive`, and the CI run is made with nothing else on the machine.
