@@ -69,7 +69,7 @@ cwq q vss 5f
 cwenc encclk vss 10f
 cwtrk trk vss 125f
 cwtrkb trkb vss 95f
-cwrstb rstb vss 290f
+cwrstb rstb vss 750f
 cwc1trk c1trk vss 60f
 cwc1ltch c1ltch vss 60f
 cwc1eqb c1eqb vss 60f

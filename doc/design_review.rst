@@ -52,8 +52,8 @@ Before any block was sized, ``sizing/headroom.py`` recomputed the binding stack 
      - The first comparator's offset was not budgeted, and its latch rule forces a large averaging resistor.
      - Costs margin
      - Input pair of 4 um2, first-comparator resistors of 9.5 kohm.
-     - ``thresholds`` over 20 seeds gives the averaged sigma. The first comparator's own offset and regeneration over 20 seeds are not run yet.
-     - Open
+     - ``thresholds`` over 20 seeds gives the averaged sigma; the ``chain`` bench (``make chain-offset``) gives the first comparator's offset and the whole chain's over 20 seeds at ss_cold; ``latch`` gives the regeneration from 1 mV.
+     - Met for slice 16 at ss_cold. The first comparator's track-mode offset at its own input, in the averaged ring, has a sigma of 1.65 mV and at most 2.66 mV over 20 seeds, within the 3 mV budget, and the whole chain (track-and-holds, preamplifier, first comparator and StrongARM, as the converter decides) has an input-referred sigma of 2.21 mV (0.088 LSB) (``make chain-offset``, extracted array). ``latch`` regenerates 1 mV with a time constant of 190 ps at ss_cold.
    * - R7
      - A bench aligned two periods back reports 2 to 3 LSB of error from a perfect converter.
      - Breaks ``sine_code_error``
@@ -331,13 +331,13 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Wrong decisions on small inputs after large steps
      - Start the equaliser before the input pair turns on, and test same-sign pairs.
      - ``latch`` with ``repeat=1`` (samples +1, +1, -1, -1 mV, the opposite full scale at each trk edge), row ``latch_repeat_errors``.
-     - Open at ss_cold, in ``signoff/pending``. The row has no wrong decision at tt and ff_hot and 3 of 10 at ss_cold. The waveforms show that the dominant cause is the preamplifier's pMOS reset, which at the 0.61 V output level of ss_cold leaves 205 mV of the full-scale step during reset and 15 mV at the sampling instant, rather than the first comparator's kick. The preamplifier is frozen by the drawn array, so a stronger reset waits for the next layout revision.
+     - Open at ss_cold, in ``signoff/pending``: 3 of 10 wrong at ss_cold and at ss with bcs passives, none at tt, ff_hot and the other crossings. Three reset sizes were tried (review Y3, attempts record of the preamplifier reset). The chain bench measures the memory that is left: after a high decision slice 16's clocked threshold is 0.56 mV higher than after a low one at ss_cold (0.88 mV with the earlier clock timing).
    * - X4
      - The first comparator's track window is half a period less two delay gates, so it shrinks as the gates slow; at 500 MS/s it closes about 17 % beyond ss_cold's delays.
      - Stretch row at 500 MS/s
      - A shorter equaliser pulse, or one that starts earlier.
      - ``overdrive`` at 500 MS/s at every corner, and the crossing runs.
-     - Open. ``overdrive_500`` has no wrong decision at tt, ss_cold and ff_hot. In the crossing runs c1eqb ends 127 ps after the next rising edge at ss, 1.08 V, 85 C and 57 ps after it at ss with bcs passives, still before c1trk falls (``doc/crossings.md``).
+     - Fixed at 400 MS/s by the clock rework of review Y5: the track window is at least 564 ps at every corner and crossing, and ``latch_track_window`` holds it at 450 ps. At 500 MS/s the equaliser still ends 102 and 122 ps after the rising edge at ss_cold and at ss, 1.08 V, 85 C, and ``latch`` at repeat=0 decides every sample there.
    * - X5
      - c1trk falls only about 0.16 ns before rstb shorts the preamplifier outputs at tt, and the two nets have different loads, so a far steering switch might still conduct when the outputs collapse.
      - Wrong decisions on small inputs
@@ -354,8 +354,8 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - The threshold rows are judged on DC crossings with the first comparator in track, but decisions follow 1.2 ns of regeneration through the 9.5 kohm links, so the clocked thresholds may differ.
      - Model agreement and sine rows under mismatch
      - Compare clocked and DC thresholds over 20 seeds at the worst corner.
-     - The comparator chain offset bench of review R6.
-     - Open, in ``signoff/pending`` as ``comparator_chain_offset``.
+     - The ``chain`` bench of review R6: one netlist and one mismatch sample give the DC threshold and, from a clocked staircase swept up and down around it, the clocked threshold of slice 16 (``make chain-offset``).
+     - Met for slice 16 at ss_cold. Over 20 seeds the clocked threshold lies within 1.20 mV (0.048 LSB) of the DC one, mean +0.15 mV, and within 1.48 mV (0.059 LSB) after a decision of either sign. The phases of that bench come from sources with the clock generator's ss_cold timing, so that the DC and clocked parts share one sample. Slices 1 and 31 and the other corners are not run, and stand in ``signoff/pending`` as ``clocked_thresholds_ends``.
    * - X8
      - q is unknown from power-up until the first c2clk, and the encoder's flow needs input delays for q.
      - Reset test and slack rows

@@ -20,7 +20,7 @@ xcp outp vbp vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15     ; same L and finger a
 xcn outn vbp vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15
 
 * reset switch
-xrs outp rstb outn vdda sg13_lv_pmos w=8u l=0.13u         ; pMOS, as an nMOS at the 0.6 V output level of ss_cold barely conducts; 24 and 48 um cleared more of a step at ss_cold but their charge turned small decisions at ff_hot
+xrs outp rstb outn vdda sg13_lv_pmos w=24u l=0.13u ng=3  ; pMOS, as an nMOS at the 0.6 V output level of ss_cold barely conducts; three fingers leave a third of the 8 um switch's residue at ss_cold and keep 500 MS/s overdrive right there
 
 * dummy fingers at the island ends, gate and outer diffusion on the rail
 xdd1 outn vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outn end of the p-input pair
