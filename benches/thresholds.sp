@@ -8,8 +8,10 @@
 .include ../ip/comp1_array.sp
 
 .param vcm=0.21 vspan=0.491 rref=2
-* KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse
-.option sparse reltol=1e-4
+* KLU lost the operating point of some mismatch samples, so this DC sweep uses Sparse. A 1 Tohm
+* shunt on every node lets the first point at -0.45 V converge at ss_cold, where gmin and source
+* stepping both failed with the extracted array; it draws 1 pA a volt
+.option sparse reltol=1e-4 rshunt=1e12
 
 * supplies and references
 vdda vdda 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design, and again each time the design changed it: when the encoder registered its thermometer input first, when the preamplifier reset, the clock generator and the first comparator were reworked, for the slice rework, and for the equaliser and clock rework. The first cut itself was reviewed on its netlists and waveforms. Each plan reviewer had only the specification and the plan, and worked concrete cases by hand. The tables below keep every finding, the fix taken or the reason for none, and the bench or test that covers it. Figures are from the schematic unless a row says otherwise, and each names its bench; ``signoff sim signoff/tokavel.toml BENCH --corner CORNER`` reproduces it.
+The plan was reviewed before design, and again each time the design changed it: when the encoder registered its thermometer input first, when the preamplifier reset, the clock generator and the first comparator were reworked, for the slice rework, for the equaliser and clock rework, and for the repairs of the corners review. The first cut itself was reviewed on its netlists and waveforms. Each plan reviewer had only the specification and the plan, and worked concrete cases by hand. The tables below keep every finding, the fix taken or the reason for none, and the bench or test that covers it. Figures are from the schematic unless a row says otherwise, and each names its bench; ``signoff sim signoff/tokavel.toml BENCH --corner CORNER`` reproduces it.
 
 Plan review
 -----------
@@ -331,7 +331,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Wrong decisions on small inputs after large steps
      - Start the equaliser before the input pair turns on, and test same-sign pairs.
      - ``latch`` with ``repeat=1`` (samples +1, +1, -1, -1 mV, the opposite full scale at each trk edge), row ``latch_repeat_errors``.
-     - Open at ss_cold, in ``signoff/pending``: 3 of 10 wrong at ss_cold and at ss with bcs passives, none at tt, ff_hot and the other crossings. Three reset sizes were tried (review Y3, attempts record of the preamplifier reset). The chain bench measures the memory that is left: after a high decision slice 16's clocked threshold is 0.56 mV higher than after a low one at ss_cold (0.88 mV with the earlier clock timing).
+     - Open, in ``signoff/pending``: 3 of 10 wrong at ss_cold, at ss with bcs passives and at ff_hot, none at tt. Three reset sizes were tried (review Y3, attempts record of the preamplifier reset). The chain bench measures the memory that is left: after a high decision slice 16's clocked threshold is 0.56 mV higher than after a low one at ss_cold (0.88 mV with the earlier clock timing).
    * - X4
      - The first comparator's track window is half a period less two delay gates, so it shrinks as the gates slow; at 500 MS/s it closes about 17 % beyond ss_cold's delays.
      - Stretch row at 500 MS/s
@@ -391,13 +391,13 @@ The state with the reworked comparators, the replica-biased slice, the XSPICE en
      - Slows the reset and amplification
      - Tie each dummy's gate and outer diffusion to its own rail, find whether the lump is real, keep the output lines apart.
      - ``array`` prints ``out_cap_ff`` of slice 16's outputs; ``make output-load`` runs it on the extracted array and on the schematic.
-     - Fixed. The lump was not diffusion: for a dummy whose drain and source were one node, Magic's netlister wrote the output net's Metal1 area and perimeter (25.58 um2, 247.5 um) as its junction, about 26 fF on every output. Every dummy now has its gate and outer diffusion on its rail and is listed in the slice's schematic, the pair row has a tie of its own, and each output's extracted junction equals its drawn Activ (37.8 um2, 183 um). ``out_cap_ff`` is 139.8 to 140.2 fF extracted against 139.1 fF in the schematic at tt, 139.2 to 139.6 against 138.4 fF at ss_cold and 141.2 to 141.6 against 140.5 fF at ff_hot. Shield tracks keep the outputs' coupling to each other at 4.2 fF.
+     - Fixed. The lump was not diffusion: for a dummy whose drain and source were one node, Magic's netlister wrote the output net's Metal1 area and perimeter (25.58 um2, 247.5 um) as its junction, about 26 fF on every output. Every dummy now has its gate and outer diffusion on its rail and is listed in the slice's schematic, the pair row has a tie of its own, and each output's extracted junction equals its drawn Activ (37.8 um2, 183 um). ``out_cap_ff`` is 139.8 to 140.2 fF extracted against 139.1 fF in the schematic at tt, 139.2 to 139.6 against 138.4 fF at ss_cold and 141.2 to 141.6 against 140.5 fF at ff_hot. Shield tracks bring the outputs' coupling to each other from 9.0 to 5.9 fF.
    * - Y3
      - The preamplifier's pMOS reset, at the 0.6 V output level of ss_cold, leaves about 15 mV of a full-scale step when trk falls, and 1 mV samples whose sign repeats after an opposite step are decided wrong 3 times in 10.
      - Wrong decisions after large steps at ss_cold
      - A reset that leaves under a tenth of the smallest overdrive sample at every corner, then the array redrawn.
      - ``latch`` prints ``reset_residue_mv`` (row ``preamp_reset_residue``, at most 1.25 mV); ``latch_repeat_errors``; ``overdrive``.
-     - Open, three attempts in the attempts record of the preamplifier reset. Switches of 24 and 48 um cut the residue at ss_cold from 29.5 mV to 10.1 and 6.8 mV but still gave 3 wrong decisions in 10 there, and their channel charge gave 3 and 5 wrong decisions at ff_hot. A complementary switch reached 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The 8 um switch is kept, with no wrong decision at tt and ff_hot. Both rows stand in ``signoff/pending``.
+     - Open, three attempts in the attempts record of the preamplifier reset. The 24 um switch is drawn: it cuts the residue at ss_cold from 29.5 mV (8 um) to 10.1 mV and keeps every overdrive decision right at 500 MS/s at ss_cold, where the 8 um switch lost 14 of 16, but 1 mV samples whose sign repeats are still decided wrong 3 times in 10 at ss_cold and, from the switch's channel charge, at ff_hot. A 48 um switch reached 6.8 mV with 5 wrong decisions at ff_hot, and a complementary switch on trk 3.6 mV with 2 at ff_hot. Both rows stand in ``signoff/pending``.
    * - Y4
      - The followers' longer current source, which meets ``th_gain``, was taken back because with it the planted neutralisation fault stopped the latch post with an error.
      - ``th_gain`` open with a fix in hand
@@ -437,7 +437,7 @@ Before the repairs above were signed off, the amended plan (the wider reset, the
      - Breaks the reset requirement at ss_cold and the repeated-sign decisions there
      - A complementary reset with an nMOS of the same size on an active-high phase, its driver's edge matched to rstb's, both drivers sized for about 1.6 pF.
      - ``latch`` at ss_cold and at ss, 1.08 V, 85 C with the residue printed and repeated-sign samples.
-     - Open. It agrees with the three recorded attempts: the 24 um switch was taken back to 8 um because of ff_hot, and a complementary switch on trk, whose edge is 80 ps ahead of rstb's, gave 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The edge-matched complementary reset needs a new port through the array and a redraw and is the next step (``preamp_reset_residue`` and ``latch_repeat_errors`` in ``signoff/pending``).
+     - Open. It agrees with the three recorded attempts: the 24 um switch leaves 10.1 mV at ss_cold, and a complementary switch on trk, whose edge is 80 ps ahead of rstb's, gave 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The edge-matched complementary reset needs a new port through the array and a redraw and is the next step (``preamp_reset_residue`` and ``latch_repeat_errors`` in ``signoff/pending``). The reset gates on the latch bench's rstb are estimated at 0.75 pF, the off value; the reviewer's 1.45 pF when on is not in the bench.
    * - Z2
      - With a follower of 400 um by 0.5 um on a 150 fF hold capacitor, the follower's 1.5 pF of gate dominates the hold node, and at 190.625 MHz the held sample is 1.2 to 1.4 times too large, 17.7 dB of SNDR at tt.
      - Would block ``sndr_190m``

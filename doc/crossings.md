@@ -1,6 +1,6 @@
 # Corner crossings
 
-These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings, outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. The `th` and `thresholds` runs were made while the preamplifier's reset switch was 24 um wide (the first reset attempt); both benches hold the reset off, so the switch's width does not enter their DC figures. The `latch` runs are of the sources as they are, with the 8 um switch.
+These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings, outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. Every run is of the sources as they are. The `th` and `thresholds` runs were made before the clock generator's last change, which no DC bench sees.
 
 | Crossing | Corner and override | What run.sp simulated |
 |---|---|---|
@@ -42,17 +42,17 @@ The bench judges latch_errors (at most 0), latch_equal (at most 100 ps), latch_s
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.44569, regeneration_ps=583.99, regeneration_tau_ps=218.41, errors=0, equal_ps=90, reset_residue_mv=3.9274, track_window_ps=563.67 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.445694. latch_track_window met, 563.672. preamp_reset_residue missed, 3.92735 |
-| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.41727, regeneration_ps=685.17, regeneration_tau_ps=213.31, errors=0, equal_ps=55, reset_residue_mv=0.44512, track_window_ps=786.43 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.417268. latch_track_window met, 786.432. preamp_reset_residue met, 0.445117 |
-| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51602, regeneration_ps=477.01, regeneration_tau_ps=155.2, errors=0, equal_ps=40, reset_residue_mv=0.25277, track_window_ps=937.29 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.516019. latch_track_window met, 937.293. preamp_reset_residue met, 0.252771 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.40928, regeneration_ps=525.43, regeneration_tau_ps=199.06, errors=0, equal_ps=95, reset_residue_mv=29.597, track_window_ps=588.11 | latch_errors met, 0. latch_equal met, 95. latch_swing met, 0.409279. latch_track_window met, 588.107. preamp_reset_residue missed, 29.5968 |
-| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51988, regeneration_ps=522.12, regeneration_tau_ps=178.25, errors=0, equal_ps=40, reset_residue_mv=0.34868, track_window_ps=909.57 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.51988. latch_track_window met, 909.574. preamp_reset_residue met, 0.348681 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.41263, regeneration_ps=478.86, regeneration_tau_ps=191.67, errors=3, equal_ps=95, reset_residue_mv=29.558, track_window_ps=588.11 | latch_repeat_errors missed, 3 |
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.44411, regeneration_ps=591.79, regeneration_tau_ps=222.21, errors=0, equal_ps=90, reset_residue_mv=0.15485, track_window_ps=563.66 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.444109. latch_track_window met, 563.663. preamp_reset_residue met, 0.154852 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.39336, regeneration_ps=761.46, regeneration_tau_ps=215.44, errors=0, equal_ps=55, reset_residue_mv=0.19175, track_window_ps=786.42 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.39336. latch_track_window met, 786.416. preamp_reset_residue met, 0.191749 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51183, regeneration_ps=516.05, regeneration_tau_ps=157.15, errors=0, equal_ps=40, reset_residue_mv=0.10533, track_window_ps=937.28 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.511829. latch_track_window met, 937.283. preamp_reset_residue met, 0.105327 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.40837, regeneration_ps=534.2, regeneration_tau_ps=203.63, errors=0, equal_ps=90, reset_residue_mv=10.135, track_window_ps=588.09 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.408373. latch_track_window met, 588.094. preamp_reset_residue missed, 10.1349 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51585, regeneration_ps=559.2, regeneration_tau_ps=180.97, errors=0, equal_ps=40, reset_residue_mv=0.19313, track_window_ps=909.55 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.515849. latch_track_window met, 909.547. preamp_reset_residue met, 0.193133 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.41141, regeneration_ps=486.46, regeneration_tau_ps=197.07, errors=3, equal_ps=90, reset_residue_mv=10.095, track_window_ps=588.1 | latch_repeat_errors missed, 3 |
 
 ## Findings
 
 The track-and-hold meets th_gain at every crossing, with its lowest gain, 0.9701, at the ss crossings as at ss_cold. The threshold arrays meet the INL and slope rows at every crossing, with INL within 0.088 LSB. The preamplifier's diode current misses its band at crossing 4 (6.95 uA at slices 1 and 31, against 7.05 uA) and reaches 11.70 uA at crossing 5, just under 11.75 uA: with ss transistors and bcs passives the averaging resistors are lowest, so the unbalanced neighbours push the most current into a balanced slice. The spread over the corners and crossings, 6.95 to 11.70 uA, is as wide as the 25 % band, so no replica ratio centres it, and the miss stands in `signoff/pending` as `crossing_diode_current`.
 
-The comparators decide every sample at every crossing with alternating signs, and the first comparator's track window is at least 564 ps (crossing 1), so the equaliser ends well before the rising edge at all five. The reset leaves 29.6 mV at crossing 4 and 3.9 mV at crossing 1, and at crossing 4 three of ten repeated-sign samples are decided wrong, as at ss_cold; both misses stand in `signoff/pending` with the locked corners' figures (`preamp_reset_residue`, `latch_repeat_errors`).
+The comparators decide every sample at every crossing with alternating signs, and the first comparator's track window is at least 564 ps (crossing 1), so the equaliser ends well before the rising edge at all five. The reset leaves 10.1 mV at crossing 4 and under 0.2 mV at the others, and at crossing 4 three of ten repeated-sign samples are decided wrong, as at ss_cold; both misses stand in `signoff/pending` with the locked corners' figures (`preamp_reset_residue`, `latch_repeat_errors`).
 
 All sixteen runs completed with no simulator error, and signoff voided none. The converter benches, the mismatch samples and the encoder benches were not run at the crossings.

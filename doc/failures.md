@@ -153,8 +153,11 @@ When c1ltch was taken from a fast NAND, it rose before c1trk fell, so the latch 
 ## Latch bench load overstated
 The `latch` bench first carried 95 fF more on each preamplifier output, the review's estimate of the extracted load less the schematic's, and gave 22.6 mV of reset residue at ss_cold. The array bench measured the difference at under 2 fF at every corner once the dummies were listed in the schematic, so the added load was taken out, and the residue with the same switch fell to 10.1 mV.
 
-## Wider reset lost small decisions at ff_hot
-A reset switch of 24 um (and 48 um) cleared more of a full-scale step at ss_cold, but its channel charge lifts the preamplifier's output common mode at each rstb edge, and at ff_hot 3 (and 5) of 10 samples of 1 mV were decided wrong in `latch` with repeat=1. The 8 um switch is kept, and the residue row stays open (attempts record of the preamplifier reset).
+## Wider reset lost repeated-sign decisions at ff_hot
+A reset switch of 24 um (and 48 um) cleared more of a full-scale step at ss_cold, but its channel charge lifts the preamplifier's output common mode at each rstb edge, and at ff_hot 3 (and 5) of 10 samples of 1 mV whose sign repeats were decided wrong in `latch`. The 48 um switch was rejected. The 24 um switch is kept for the next note's reason, and `latch_repeat_errors` stays open (attempts record of the preamplifier reset).
+
+## Overdrive at 500 MS/s failed with the narrow reset
+With the 8 um reset switch and the reworked clock, the whole sign-off run decided 14 of 16 samples wrong in `overdrive` at 500 MS/s at ss_cold, where the reset has about 0.4 ns to clear a full-scale step, and a 10 ps time step gave the same 14. The 24 um switch, with 10.1 mV of residue at 400 MS/s against 29.5 mV, keeps those decisions right, so it is the one drawn.
 
 ## First judged latch period after the operating point
 At ss_cold the first judged period of `latch` follows an operating point in which the first comparator is latched at 0.68 V, and its kick of about 2 mV is as large as the sample at the preamplifier's output, so small changes of the sources turned that period's decision either way. A defined start state moved the failure to ff_hot and was taken out. Not fixed; the final runs decide it right.

@@ -6,13 +6,15 @@ At ss_cold the outputs sit at about 0.60 V at balance and fall to 0.53 V while t
 
 | Attempt | Reset switch | Residue at ss_cold | Repeat errors at ss_cold | ff_hot | Outcome |
 |---|---|---|---|---|---|
-| Kept | pMOS 8 um by 0.13 um | 29.5 mV (30.1 mV at repeat=1) | 3 of 10 | no wrong decision, residue 0.4 mV | the row stays open |
-| 1 | pMOS 24 um by 0.13 um, three fingers | 10.1 mV | 3 of 10 | 3 of 10 wrong at repeat=1 | rejected |
+| Starting point | pMOS 8 um by 0.13 um | 29.5 mV (30.1 mV at repeat=1) | 3 of 10 | no wrong decision, residue 0.4 mV | `overdrive` at 500 MS/s: 14 of 16 wrong at ss_cold |
+| 1 | pMOS 24 um by 0.13 um, three fingers | 10.1 mV | 3 of 10 | 3 of 10 wrong at repeat=1, none at repeat=0 | kept and drawn |
 | 2 | pMOS 48 um by 0.13 um, six fingers | 6.8 mV | 3 of 10 | 5 wrong at repeat=0 and at repeat=1 | rejected |
 | 3 | pMOS 24 um with an nMOS of 16 um by 0.13 um on trk in parallel | 3.6 mV | 1 of 10 | 2 wrong at repeat=1, residue 3.4 mV | rejected, needs a new port through the array |
 
 A 16 um switch gave 16.0 mV and 3 of 10 at ss_cold and 2 wrong decisions at ff_hot. At tt every version decides right.
 
-The waveforms of attempt 1 at ss_cold show the held signal settled within 0.1 mV by 1.4 ns after the rising edge and the preamplifier's difference decaying from 150 mV with a time constant of about 170 ps, which is the switch's on-resistance of about 1.2 kohm on the 139 fF output. A wider switch clears more of the step, but the wrong decisions at ss_cold stay at 3 of 10 down to a residue of 6.8 mV, so the residue is not their only cause: the first comparator's equaliser also kicks the preamplifier's outputs by 6 to 9 mV toward its last decision while they amplify. Widening the switch adds its channel charge, which lifts the outputs' common mode by 50 to 100 mV at each rstb edge at ff_hot and lowers the slice's gain while that kick is still on its outputs, so 1 mV samples are lost there. The nMOS of attempt 3 conducts about as well as the pMOS at 0.55 V but releases its charge at trk's fall, 80 ps before the pMOS, which leaves a differential kick. The 8 um switch is kept, because it is the only size with no wrong decision at tt and ff_hot.
+The waveforms of attempt 1 at ss_cold show the held signal settled within 0.1 mV by 1.4 ns after the rising edge and the preamplifier's difference decaying from 150 mV with a time constant of about 170 ps, which is the switch's on-resistance of about 1.2 kohm on the 139 fF output. A wider switch clears more of the step, but the wrong decisions at ss_cold stay at 3 of 10 down to a residue of 6.8 mV, so the residue is not their only cause: the first comparator's equaliser also kicks the preamplifier's outputs by 6 to 9 mV toward its last decision while they amplify. Widening the switch adds its channel charge, which lifts the outputs' common mode by 50 to 100 mV at each rstb edge at ff_hot and lowers the slice's gain while that kick is still on its outputs, so 1 mV samples whose sign repeats are lost there. The nMOS of attempt 3 conducts about as well as the pMOS at 0.55 V but releases its charge at trk's fall, 80 ps before the pMOS, which leaves a differential kick.
 
-A reset that meets the row at every corner needs more conductance without more channel charge on the outputs. Two directions are left: a complementary switch whose halves open together, with charge-cancelling half-size devices on both phases (a new rst port through the array and a redraw), or a higher output common mode at ss_cold, which the stack at ss_cold leaves little room for. Both rows, `preamp_reset_residue` and `latch_repeat_errors`, stay open with the figures of the kept switch.
+The 24 um switch is kept. With the 8 um switch the whole sign-off run decided 14 of 16 overdrive samples wrong at 500 MS/s at ss_cold (`overdrive`, the specification's stretch row), where the reset has only about 0.4 ns after the step, and a 10 ps time step gave the same 14. The 24 um switch leaves a third of the residue at ss_cold and keeps every overdrive decision right, at the cost of the repeated-sign case at ff_hot.
+
+A reset that meets the row at every corner needs more conductance without more channel charge on the outputs. Two directions are left: a complementary switch whose halves open together, with charge-cancelling half-size devices on both phases (a new rst port through the array and a redraw), or a higher output common mode at ss_cold, which the stack at ss_cold leaves little room for. Both rows, `preamp_reset_residue` and `latch_repeat_errors`, stay open with the figures of attempt 1.
