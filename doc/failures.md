@@ -164,3 +164,6 @@ At ss_cold the first judged period of `latch` follows an operating point in whic
 
 ## Converter runs timed out in CI
 The first whole `bash .ci/run` with the extracted array in the converter benches voided `sine_hf`, two `sine_lf` runs and all six `overdrive` runs: ngspice had not finished after the benches' 30 and 10 minutes. Fourteen ngspice processes shared the eight cores in that run (the sign-off's eight and six of other work), and the extracted array's 7,300 capacitors lengthen each run; `sine_lf` at ss_cold finished in 28 minutes there against 18 minutes on a machine with five runs side by side. The benches' time-outs are now 45 minutes for the sines and 20 for `overdrive`, and the CI run is made with nothing else on the machine.
+
+## Threshold sweep lost its first point at ss_cold
+In the CI run of the three-finger reset, the nominal `thresholds` run at ss_cold failed gmin and source stepping at the sweep's first point (-0.45 V, every slice driven hard), fell back to a transient operating point and was voided after 5 minutes, while the 20 mismatch samples at the same corner converged (extracted array). The deck now puts a 1 Tohm shunt on every node (`rshunt=1e12`), which converges that point without stepping failures in 46 s and moves no figure of that run: INL 0.0687 LSB, slopes 0.947 and diode currents 7.52 to 8.34 uA, as before.
