@@ -84,7 +84,7 @@ vloadlo loadlo loadc -0.075
 * reset switches of the other 36 slices at the outputs' level, as devices rather than
 * capacitors, because their gate capacitance nearly doubles when they conduct
 xlrsp loadc rstb loadc vdda sg13_lv_pmos w=24u l=0.13u ng=3 m=36
-xlrsn loadc rst loadc vss sg13_lv_nmos w=48u l=0.13u ng=5 m=36
+xlrsn loadc rst loadc vss sg13_lv_nmos w=60u l=0.13u ng=5 m=36
 
 * the SR latch starts in a defined state
 .ic v(q)=0

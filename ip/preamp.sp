@@ -21,7 +21,7 @@ xcn outn vbp vdda vdda sg13_lv_pmos w=90u l=0.3u ng=15
 
 * complementary reset switch
 xrs outp rstb outn vdda sg13_lv_pmos w=24u l=0.13u ng=3   ; 2.3 kohm at the 0.59 V output level of ss_cold; 40 um left 0.6 mV there but lost 1 mV decisions at ff_hot
-xrn outp rst outn vss sg13_lv_nmos w=48u l=0.13u ng=5     ; 3.3 kohm at 0.59 V and 0.6 kohm at 0.53 V under a full-scale step at ss_cold, where 24 um left 2.5 mV; five fingers keep outp and outn alike
+xrn outp rst outn vss sg13_lv_nmos w=60u l=0.13u ng=5     ; 2.7 kohm at 0.59 V and 0.5 kohm at the 0.53 V of a full-scale step at ss_cold, where the pMOS has 11 kohm; 60 um leaves 0.87 mV there, 48 um 1.35 mV; an odd count puts one outer diffusion on each output
 
 * dummy fingers at the island ends, gate and outer diffusion on the rail
 xdd1 outn vss vss vss sg13_lv_nmos w=8u l=0.5u            ; outn end of the p-input pair
@@ -32,6 +32,6 @@ xdd5 outp vdda vdda vdda sg13_lv_pmos w=6u l=0.3u         ; outp end of the curr
 xdd6 outn vdda vdda vdda sg13_lv_pmos w=6u l=0.3u         ; outn end of the current sources
 xdd7 outp vdda vdda vdda sg13_lv_pmos w=8u l=0.13u        ; outp end of the pMOS reset switch
 xdd8 outn vdda vdda vdda sg13_lv_pmos w=8u l=0.13u        ; outn end of the pMOS reset switch
-xdd9 outp vss vss vss sg13_lv_nmos w=9.6u l=0.13u         ; outp end of the nMOS reset switch
-xdd10 outn vss vss vss sg13_lv_nmos w=9.6u l=0.13u        ; outn end of the nMOS reset switch
+xdd9 outp vss vss vss sg13_lv_nmos w=12u l=0.13u         ; outp end of the nMOS reset switch
+xdd10 outn vss vss vss sg13_lv_nmos w=12u l=0.13u        ; outn end of the nMOS reset switch
 .ends preamp
