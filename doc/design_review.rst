@@ -343,7 +343,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Wrong decisions on small inputs
      - Delay trk's rise by one more gate if the margin is under 50 ps.
      - ``latch`` waveforms at every corner and crossing.
-     - Margin measured in ``latch``: c1ltch rises 0.30, 0.45 and 0.22 ns and trk 0.46, 0.69 and 0.35 ns after the rising edge at tt, ss_cold and ff_hot, so 130 ps or more at the three corners. The wire RC of the drawn nets is not in the bench.
+     - Margin measured in ``latch`` with the reworked clock generator: c1trk falls 272, 416 and 198 ps and rstb 539, 819 and 403 ps after the rising edge at tt, ss_cold and ff_hot, so the reset starts 267, 403 and 205 ps after the steering switches open, and c1ltch has risen 177 ps or more before it at every corner. The wire RC of the drawn nets is not in the bench.
    * - X6
      - The 31 StrongARMs fire 0.05 to 0.09 ns after the sampling edge, and their current burst can couple into the held value through the supplies.
      - Sine rows and SNDR
@@ -403,7 +403,7 @@ The state with the reworked comparators, the replica-biased slice, the XSPICE en
      - ``th_gain`` open with a fix in hand
      - Restore the source, and count a first comparator that has not regenerated at the c2clk edge as a wrong decision.
      - ``th`` at every corner and crossing; the planted fault through ``latch_errors``.
-     - Fixed. The source is 980 um by 1 um at 0.35 mA, and ``th_gain`` is 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings. A period whose first comparator holds less than 0.1 V of the right sign at c2clk counts as a wrong decision, with tests of a period that never regenerates and one that regenerates the wrong way.
+     - Fixed. The source is 980 um by 1 um (0.47 mA at tt, 0.40 mA at ss_cold), and ``th_gain`` is 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings. A period whose first comparator holds less than 0.1 V of the right sign at c2clk counts as a wrong decision, with tests of a period that never regenerates and one that regenerates the wrong way.
    * - Y5
      - The StrongARM's window and the equaliser pulse ran in series after the falling edge, so at ss, 1.08 V, 85 C c1eqb ended 127 ps after the next rising edge, and the first comparator kept memory of its last decision with ss transistors and bcs passives.
      - Wrong decisions at slow crossings and at 500 MS/s
@@ -437,7 +437,7 @@ Before the repairs above were signed off, the amended plan (the wider reset, the
      - Breaks the reset requirement at ss_cold and the repeated-sign decisions there
      - A complementary reset with an nMOS of the same size on an active-high phase, its driver's edge matched to rstb's, both drivers sized for about 1.6 pF.
      - ``latch`` at ss_cold and at ss, 1.08 V, 85 C with the residue printed and repeated-sign samples.
-     - Open. It agrees with the three recorded attempts: the 24 um switch leaves 10.1 mV at ss_cold, and a complementary switch on trk, whose edge is 80 ps ahead of rstb's, gave 3.6 mV and 1 wrong decision at ss_cold but 2 at ff_hot. The edge-matched complementary reset needs a new port through the array and a redraw and is the next step (``preamp_reset_residue`` and ``latch_repeat_errors`` in ``signoff/pending``). The reset gates on the latch bench's rstb are estimated at 0.75 pF, the off value; the reviewer's 1.45 pF when on is not in the bench.
+     - Fixed on the schematic slices. The slice has an nMOS of 60 um in five fingers on a new phase rst beside the 24 um pMOS, and the clock generator matches rst's fall to rstb's rise within 13 ps at every corner. ``latch`` with the other slices' switches as devices on both phases (0.9 to 1.1 pF on rstb, about 2.1 pF on rst) leaves 0.87 mV at ss_cold, and no repeated-sign decision is wrong at any corner (attempt 4 in the reset record). The array is redrawn with the new switch, and the figures of the whole CI run are in the README.
    * - Z2
      - With a follower of 400 um by 0.5 um on a 150 fF hold capacitor, the follower's 1.5 pF of gate dominates the hold node, and at 190.625 MHz the held sample is 1.2 to 1.4 times too large, 17.7 dB of SNDR at tt.
      - Would block ``sndr_190m``

@@ -7,7 +7,7 @@
 xdn vbn vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA at 2 uA/um, gm/ID 18, so every tail needs only about 0.12 V
 
 * track-and-hold current-source bias
-xmq vbp vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; 100 uA, a copy of the input diode at the same density and L
+xmq vbp vbn vss vss sg13_lv_nmos w=50u l=0.5u ng=10       ; a copy of the input diode, but its drain sits at vbp (0.76 V at tt) against 0.32 V, so it carries 134 uA at tt
 xdq vbp vbp vdda vdda sg13_lv_pmos w=280u l=1u ng=28      ; the followers' current-source diode at the sources' L and density (0.36 uA/um)
 
 * preamplifier half-slice replica

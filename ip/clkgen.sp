@@ -75,7 +75,7 @@ xs1a s1 p3 vdda vss sg13g2_inv_8                           ; four inv_8 into twe
 xs1b s1 p3 vdda vss sg13g2_inv_8
 xs1c s1 p3 vdda vss sg13g2_inv_8
 xs1d s1 p3 vdda vss sg13g2_inv_8
-xs2a rst s1 vdda vss sg13g2_inv_16                         ; 39 nMOS reset gates of 48 um (1.7 pF) and wire, so twice rstb's drive
+xs2a rst s1 vdda vss sg13g2_inv_16                         ; 39 nMOS reset gates of 60 um (about 2.1 pF) and wire, so twice rstb's drive
 xs2b rst s1 vdda vss sg13g2_inv_16
 xs2c rst s1 vdda vss sg13g2_inv_16
 xs2d rst s1 vdda vss sg13g2_inv_16

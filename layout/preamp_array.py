@@ -43,7 +43,7 @@ PLAN = [
     ("tie", "vss"),
     ("row", [("xta", "xtb")]),
     ("tie", "vss"),
-    ("row", PAIRS),
+    ("row", [PAIRS[0], ("xrn",), PAIRS[1]]),
     ("tie", "vss"),
     ("well", None),
     ("tie", "vdda"),
@@ -51,7 +51,7 @@ PLAN = [
     ("tie", "vdda"),
     ("row", [("xdp", "xdn"), ("xrs",)]),
 ]
-RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "vbn": "vbn", "vbp": "vbp"}
+RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "rst": "rst", "vbn": "vbn", "vbp": "vbp"}
 SUPPLIES = ("vss", "vdda")
 SIDES = ("outp", "outn")
 

@@ -123,10 +123,10 @@ With samples of +1, +1, -1, -1 mV and the opposite full scale at each trk edge (
 To clear the memory seen with ss transistors and bcs passives in the crossing runs, a 24 um equaliser with four output drivers on c1eqb was tried in `latch`. The added output capacitance and charge raised the regeneration time constant at ss_cold from 205 to 225 ps and gave one wrong decision there in the alternating pattern, and the ss_bcs case still failed. The 12 um equaliser stays, and the crossing miss stands in `signoff/pending`.
 
 ## Track-and-hold gain fell after the bias rework
-When vbp was copied from the input diode rather than through the vbn mirror chain, the followers lost the 4 to 20 % of extra current that the chain had given, and `th` at ss_cold fell from 0.958 to 0.952 at the ends of a +0.5 dBFS input (CI run of the comparator rework, schematic). Fixed with the third attempt of the attempts record of the track-and-hold gain, a current source of 980 um by 1 um at 0.35 mA: 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings (`th`, extracted array).
+When vbp was copied from the input diode rather than through the vbn mirror chain, the followers lost the 4 to 20 % of extra current that the chain had given, and `th` at ss_cold fell from 0.958 to 0.952 at the ends of a +0.5 dBFS input (CI run of the comparator rework, schematic). Fixed with the third attempt of the attempts record of the track-and-hold gain, a current source of 980 um by 1 um (0.47 mA at tt, 0.40 mA at ss_cold): 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings (`th`, extracted array).
 
 ## Planted fault's bench crashed with a longer follower source
-With the followers' current source at 980 um by 1 um and 0.35 mA, the whole `bash .ci/run` met `th_gain` but failed its faults check: under the planted neutralisation fault the first comparator in `latch` at ss_cold never reached 0.1 V, so the post stopped with an error rather than a count of wrong decisions, and an error is not a catch (schematic). The change was taken back at first. The latch post now counts a period whose first comparator holds less than 0.1 V of the right sign at the c2clk edge as a wrong decision, so the fault is caught with 5 errors at each corner, and the longer source is back in the sources.
+With the followers' current source at 980 um by 1 um (0.47 mA at tt), the whole `bash .ci/run` met `th_gain` but failed its faults check: under the planted neutralisation fault the first comparator in `latch` at ss_cold never reached 0.1 V, so the post stopped with an error rather than a count of wrong decisions, and an error is not a catch (schematic). The change was taken back at first. The latch post now counts a period whose first comparator holds less than 0.1 V of the right sign at the c2clk edge as a wrong decision, so the fault is caught with 5 errors at each corner, and the longer source is back in the sources.
 
 
 ## Fictitious junction on every preamplifier output
@@ -167,3 +167,11 @@ The first whole `bash .ci/run` with the extracted array in the converter benches
 
 ## Threshold sweep lost its first point at ss_cold
 In the CI run of the three-finger reset, the nominal `thresholds` run at ss_cold failed gmin and source stepping at the sweep's first point (-0.45 V, every slice driven hard), fell back to a transient operating point and was voided after 5 minutes, while the 20 mismatch samples at the same corner converged (extracted array). The deck now puts a 1 Tohm shunt on every node (`rshunt=1e12`), which converges that point without stepping failures in 46 s and moves no figure of that run: INL 0.0687 LSB, slopes 0.947 and diode currents 7.52 to 8.34 uA, as before.
+
+## Follower current above its design value
+
+The followers' current source was written down as 0.35 mA, 3.5 times a 100 uA bias diode. Reading the operating point of `th` showed 0.47 mA at tt, 0.40 mA at ss_cold and 0.54 mA at ff_hot: the copy of the input diode that feeds the pMOS diode (`xmq`) has its drain at vbp, 0.76 V at tt against the input diode's 0.32 V, and at 0.5 um it carries 134 uA rather than 100 uA. The gain rows were met with these currents, so the sizes stay and the comments in the bias and track-and-hold netlists now give the real currents (DC operating point of `th` at each corner, extracted array). The benches' reference track-and-hold runs its follower from 100 uA directly, so the ladder's midpoint sits 18 mV (tt), 30 mV (ff_hot) and 9 mV (ss_cold) below the held signal's common mode at zero input. Both pairs of every slice see that shift alike.
+
+## Reset switch with an even finger count
+
+The first complementary reset had a 48 um nMOS in six fingers. With an even count the kit's model puts both outer diffusions on the same net, so one output carried 2.4 fF more than the other (172.8 against 175.2 fF in the array bench at ss_cold) and the reset residue was skewed by sign, +1.45 and -1.53 mV. Five fingers put one outer diffusion on each output, and the residue became a symmetric 1.33 mV (`latch` and `array`, schematic). The kept switch has 60 um in five fingers.

@@ -17,4 +17,21 @@ The waveforms of attempt 1 at ss_cold show the held signal settled within 0.1 mV
 
 The 24 um switch is kept. With the 8 um switch the whole sign-off run decided 14 of 16 overdrive samples wrong at 500 MS/s at ss_cold (`overdrive`, the specification's stretch row), where the reset has only about 0.4 ns after the step, and a 10 ps time step gave the same 14. The 24 um switch leaves a third of the residue at ss_cold and keeps every overdrive decision right, at the cost of the repeated-sign case at ff_hot.
 
-A reset that meets the row at every corner needs more conductance without more channel charge on the outputs. Two directions are left: a complementary switch whose halves open together, with charge-cancelling half-size devices on both phases (a new rst port through the array and a redraw), or a higher output common mode at ss_cold, which the stack at ss_cold leaves little room for. Both rows, `preamp_reset_residue` and `latch_repeat_errors`, stay open with the figures of attempt 1.
+A reset that meets the row at every corner needs more conductance without more channel charge on the outputs.
+
+## Attempt 4: complementary reset on matched phases
+
+The slice now has a second reset switch, an nMOS on a new active-high phase `rst`, beside the 24 um pMOS on rstb. The clock generator splits the reset NAND's output into two nodes, one through two inverters and one through one, and a cross-coupled pair of inv_4 pulls them together, so rst falls within 13 ps of rstb's rise at every corner (without the pair, rst fell 30 to 41 ps early). Each phase has its own bank of inv_16. The latch bench now carries the other 36 slices' switches as devices on both phases, at the outputs' level, because their gate capacitance nearly doubles when they conduct (0.9 to 1.1 pF on rstb, 2.1 pF on rst with 60 um), rather than the 0.75 pF estimate of the earlier attempts.
+
+On one 24 um switch at ss_cold, the pMOS has 2.3 kohm at the 0.59 V output level and 11 kohm at the 0.53 V the outputs reach under a full-scale step, and the nMOS 6.7 kohm and 1.2 kohm, so the two halves cover each other's weak end. Figures are repeat=0 / repeat=1 from `latch` on the schematic slices at 400 MS/s.
+
+| Variant | pMOS | nMOS | Residue at ss_cold | Wrong decisions at ss_cold | ff_hot | tt |
+|---|---|---|---|---|---|---|
+| a | 24 um, 3 fingers | 24 um, 3 fingers | 2.53 / 2.46 mV | 0 / 0 | 0 / 0, swing 0.196 V at repeat=1 | 0 / 0 |
+| b | 24 um | 48 um, 6 fingers | 1.56 / 1.43 mV | 0 / 0 | 0 / 0 | 0 / 0 |
+| c | 24 um | 48 um, 5 fingers | 1.35 / 1.28 mV | 0 / 0 | 0 / 0 | 0 / 0 |
+| d | 40 um, 5 fingers | 48 um, 6 fingers | 0.57 / 0.49 mV | 0 / 0 | 0 / 2, swing 0.178 V at repeat=0 | 0 / 0 |
+| e | 24 um | 56 um, 7 fingers | 1.21 / 1.15 mV | 0 / 0 | 0 / 0 | |
+| f | 24 um | 60 um, 5 fingers | 0.87 / 0.82 mV | 0 / 0 | 0 / 0, swing 0.32 V at repeat=1 | 0 / 0 |
+
+With six fingers both outer diffusions of the nMOS land on outn, so outp and outn carried 172.8 and 175.2 fF and the residue was skewed (+1.45 and -1.53 mV); an odd count balances them. Variant d meets the residue but loses decisions and swing at ff_hot, where the wider pMOS's channel charge moves the common mode at release. Variant f is kept. At ss_cold its outputs' common mode drops 55 to 60 mV at the release, against a 52 mV rise with the pMOS alone, and the difference decays with a time constant of about 116 ps (180 ps before). At 500 MS/s it leaves 11.8 mV at ss_cold, where the reset has 0.4 ns after the step, and one wrong decision at ff_hot comes in a quiet period before any step, from the first comparator's memory of its last decision. The cost is output capacitance, 185.3 fF against 138.5 fF at ss_cold in the array bench on the schematic, and about 1.9 mW more in the clock generator at tt.

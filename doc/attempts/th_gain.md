@@ -13,6 +13,6 @@ The gain is limited in two ways at ss_cold. In the middle of the range it is the
 | Kept | as 1, input common mode 0.21 V | 0.958 | 0.973 | the row stays open |
 | Kept, after the bias rework | as kept, with vbp copied from the input diode rather than through the vbn mirror chain, which had given 4 to 20 % more current | 0.952 | 0.971 | the row stays open |
 
-A gain of 0.97 at the ends needs about 0.98 in the middle, that is a follower with about half the output conductance at the same gate area, or a cascoded current source, for which the 0.68 V budget has no room at ss_cold. Attempt 3, not kept: a current source of 980 um by 1 um at 0.35 mA, from a bias diode of the same L and density, gave 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot in `th`, 0.973 at ss, 1.08 V, 85 C and 0.977 at ff, 1.08 V, 85 C, with the sine, overdrive and threshold rows still met in `signoff sim` at every corner (190.625 MHz SNDR 30.7 dB at tt). The same source at 0.55, 0.45 and 0.40 mA gave 0.945, 0.964 and 0.968 at ss_cold, and a 1.5 um source at 0.45 mA 0.967. The whole `bash .ci/run` of that state met `th_gain` but failed the faults check: with the planted neutralisation fault, the first comparator of `latch` at ss_cold never reached 0.1 V at 2.98 ns, so the post stopped with an error instead of counting wrong decisions, and a crash is no catch. The change was taken back, and the row stays open with three recorded attempts. The next step is a fault whose bench yields a figure at every corner with the longer source, or a latch post that counts a comparator that never regenerates as a wrong decision. The last row is from the CI run of the comparator rework (`th` at ss_cold); the follower's current fell with the bias chain's excess, and the crossing runs put the gain at 0.956 at ss, 1.08 V, 85 C (`doc/crossings.md`). Integrated over the swing, the kept gain profile moves threshold 31 by about 1 mV (0.04 LSB) against a flat gain of 0.973, because the gain falls mainly over the last 50 mV of the swing.
+A gain of 0.97 at the ends needs about 0.98 in the middle, that is a follower with about half the output conductance at the same gate area, or a cascoded current source, for which the 0.68 V budget has no room at ss_cold. Attempt 3, not kept: a current source of 980 um by 1 um (0.47 mA at tt, 0.40 mA at ss_cold), from a bias diode of the same L and density, gave 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot in `th`, 0.973 at ss, 1.08 V, 85 C and 0.977 at ff, 1.08 V, 85 C, with the sine, overdrive and threshold rows still met in `signoff sim` at every corner (190.625 MHz SNDR 30.7 dB at tt). The same source at 0.55, 0.45 and 0.40 mA gave 0.945, 0.964 and 0.968 at ss_cold, and a 1.5 um source at 0.45 mA 0.967. The whole `bash .ci/run` of that state met `th_gain` but failed the faults check: with the planted neutralisation fault, the first comparator of `latch` at ss_cold never reached 0.1 V at 2.98 ns, so the post stopped with an error instead of counting wrong decisions, and a crash is no catch. The change was taken back, and the row stays open with three recorded attempts. The next step is a fault whose bench yields a figure at every corner with the longer source, or a latch post that counts a comparator that never regenerates as a wrong decision. The last row is from the CI run of the comparator rework (`th` at ss_cold); the follower's current fell with the bias chain's excess, and the crossing runs put the gain at 0.956 at ss, 1.08 V, 85 C (`doc/crossings.md`). Integrated over the swing, the kept gain profile moves threshold 31 by about 1 mV (0.04 LSB) against a flat gain of 0.973, because the gain falls mainly over the last 50 mV of the swing.
 
 Attempt 3 is now in the sources, because the latch post counts a first comparator that has not regenerated at the c2clk edge as a wrong decision, so the planted fault yields a figure at every corner. With the extracted array, `th` gives 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot, and 0.973, 0.977, 0.980, 0.970 and 0.980 at the five crossings of the corner crossings record (ss at 85 C, ff at 1.08 V, ff at 0 C, ss with bcs passives, ff with wcs passives). The ladder span of the benches follows the new gain, 0.491 V. The row is met, with a margin of only 0.0001 at ss_cold (0.97010).
