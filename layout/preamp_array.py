@@ -43,7 +43,7 @@ PLAN = [
     ("tie", "vss"),
     ("row", [("xta", "xtb")]),
     ("tie", "vss"),
-    ("row", [PAIRS[0], ("xrn",), PAIRS[1]]),
+    ("row", PAIRS),
     ("tie", "vss"),
     ("well", None),
     ("tie", "vdda"),
@@ -51,10 +51,7 @@ PLAN = [
     ("tie", "vdda"),
     ("row", [("xdp", "xdn"), ("xrs",)]),
 ]
-RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "rst": "rst", "vbn": "vbn", "vbp": "vbp"}
-# Gate tracks of the pair row, the reset phase flanked by the two taps and the held inputs
-# outermost, so its swing reaches thp and thn alike
-GATE_ORDER = ["inp", "refp", "rst", "refn", "inn"]
+RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "vbn": "vbn", "vbp": "vbp"}
 SUPPLIES = ("vss", "vdda")
 SIDES = ("outp", "outn")
 
@@ -231,8 +228,6 @@ class Row:
         # Keep outp and outn off neighbouring tracks, with a rail track between them if need be
         self.diffusion_nets = apart(self.diffusion_nets, self.rail)
         self.gate_nets = apart(self.gate_nets)
-        if set(GATE_ORDER) <= set(self.gate_nets):
-            self.gate_nets = GATE_ORDER + [net for net in self.gate_nets if net not in GATE_ORDER]
 
         # Give short fingers a track zone below the Activ, reached by longer columns
         self.shortest = min(island[0].finger for island in self.islands)

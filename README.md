@@ -50,11 +50,11 @@ The rows that are missed stand in `signoff/pending` with their reasons and best 
 
 The comparator chain of slice 16, as the converter decides, has an input-referred offset of 2.21 mV sigma (0.088 LSB) over 20 seeds at ss_cold, and its clocked threshold lies within 1.20 mV (0.048 LSB) of the DC threshold that the rows judge, within 1.48 mV after a decision of either sign. The first comparator's own track-mode offset is 1.65 mV sigma at its input. These figures are from `make chain-offset` on this source's circuits, with the extracted array, outside CI. That bench drives the phases from sources with the clock generator's ss_cold timing, so that its DC and clocked parts share one mismatch sample, and it measures slice 16 only.
 
-Slice 16's output capacitance is 184.9 fF on each output extracted against 185.3 fF in the schematic at ss_cold, 183.5 against 183.8 fF at tt and 183.2 against 183.1 fF at ff_hot (`make output-load`). The dummy fingers at each device's ends have their gate and outer diffusion on their own rail and are listed in the slice's schematic, so the schematic carries their junctions and LVS matches them.
+Slice 16's output capacitance is 139.2 to 139.6 fF extracted against 138.4 fF in the schematic at ss_cold (`make output-load CORNER=ss_cold`). The dummy fingers at each device's ends have their gate and outer diffusion on their own rail and are listed in the slice's schematic, so the schematic carries their junctions and LVS matches them.
 
 ![Layout of the left end of the preamplifier array](doc/preamp_array_layout.png)
 
-The picture shows the left end of the drawn array (the dummy averaging resistors at the row's end and the first three dummy slices, the averaging resistors above them), drawn by `scripts/plot_layout.py` from `make layout`. The array is 1050.8 um by 81.4 um and holds 936 devices in LVS. The nMOS reset switch of each slice sits between its two input pairs, in the row that already carries both outputs.
+The picture shows the left end of the drawn array (the dummy averaging resistors at the row's end and the first three dummy slices, the averaging resistors above them), drawn by `scripts/plot_layout.py` from `make layout`. The array is 1050.8 um by 76.8 um and holds 819 devices in LVS.
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
@@ -64,7 +64,7 @@ The spectrum above is the 128-code record of the `sine_hf` run at tt of the CI r
 
 The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. The drawn preamplifier array has a configuration of its own, `signoff/preamp_array.toml`, which checks its layout with the kit's DRC deck and by LVS, extracts its capacitance, and holds the INL of its own output zero crossings (`array_inl`) at every corner on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there. The CI run named above ended in `SIGNOFF PASS` for `preamp_array` and `SIGNOFF OPEN` for `tokavel`.
 
-Both configurations give the array as `build/extracted/preamp_array.merged.spice`, which `make extract` writes: it runs `signoff extract` on the drawn array (with `-D merged=`, which takes the configuration's own `extracted` key away for that step) and merges the parallel fingers of each device with `scripts/merge_fingers.py`, 2,964 fingers into 782 instances with their widths, finger counts and junction areas summed and every capacitor kept. signoff matches that netlist to the schematic and checks its capacitance before any bench uses it. Rerun `make extract` after any change of the slice or the layout script.
+Both configurations give the array as `build/extracted/preamp_array.merged.spice`, which `make extract` writes: it runs `signoff extract` on the drawn array (with `-D merged=`, which takes the configuration's own `extracted` key away for that step) and merges the parallel fingers of each device with `scripts/merge_fingers.py`, 2,691 fingers into 665 instances with their widths, finger counts and junction areas summed and every capacitor kept. signoff matches that netlist to the schematic and checks its capacitance before any bench uses it. Rerun `make extract` after any change of the slice or the layout script.
 
 The converter has no feedback amplifier and no self-biased block, so it has no stability or start-up row. ngspice's devices are silent in transient, so the sine benches carry no device noise. No noise estimate from `.noise` has been run yet, and that item stands in `signoff/pending`.
 
