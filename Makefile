@@ -5,9 +5,13 @@ SIGNOFF ?= signoff
 CONFIG = signoff/tokavel.toml
 CORNER ?= tt
 
-.PHONY: all netlists encoder tables test signoff main sine-corners tail-check encoder-synth clean
+.PHONY: all setup netlists encoder tables test signoff main sine-corners tail-check encoder-synth clean
 
 all: netlists encoder
+
+# Install the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Regenerate array and top-level netlists
 netlists:
@@ -24,7 +28,7 @@ tables:
 	$(PYTHON) sizing/headroom.py
 
 # Run the unit and logic tests
-test: encoder
+test: setup encoder
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Run the whole sign-off
@@ -32,7 +36,7 @@ signoff: all extract
 	$(SIGNOFF) run $(CONFIG)
 
 # Convert the 190.625 MHz sine at one corner and plot its spectrum
-main: all extract
+main: setup all extract
 	$(SIGNOFF) sim $(CONFIG) sine_hf --corner $(CORNER)
 	$(PYTHON) scripts/plot_spectrum.py build/signoff/tokavel.sim.sine_hf/spec/sine_hf/$(CORNER) build/spectrum_$(CORNER).png
 
@@ -64,17 +68,34 @@ output-load: extract
 # Picture of the array's left end for the documents
 png: layout
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/preamp_array.gds \
-		-rd png=doc/preamp_array_layout.png -rd window=-30,-2,80,82 -rd width=1100
+		-rd png=doc/preamp_array_layout.png -rd window=-30,-2,80,87 -rd width=1100
 
 # Move slice 31's threshold by 1 % more tail current
 tail-check:
 	$(PYTHON) scripts/tail_sensitivity.py $(CORNER)
 
 # Compare slice 16's clocked threshold with its DC threshold over 20 mismatch samples at ss_cold
+# Estimate the front end's input-referred noise at slice 16 from .noise, at every corner
+.PHONY: noise
+noise: extract
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise
+
 .PHONY: chain-offset
 chain-offset: extract
 	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --samples 20 -j 4 --out build/chain_offset
 	$(PYTHON) benches/post_chain.py --summary build/chain_offset/spec/chain --samples 20
+
+# Model against transistors on the 9.375 MHz +0.5 dBFS record at every corner, nominal matching
+.PHONY: model-agreement power
+AGREEMENT = build/agreement
+model-agreement: all extract
+	$(SIGNOFF) sim $(CONFIG) sine_lf --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(AGREEMENT)/transistor
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(AGREEMENT)/model
+	$(PYTHON) scripts/model_agreement.py $(AGREEMENT)/transistor $(AGREEMENT)/model | tee $(AGREEMENT)/result.md
+
+# Power of each block while converting, at every corner
+power: all extract
+	$(SIGNOFF) sim $(CONFIG) power --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/power
 
 # Check the encoder maps to cells with no latch
 encoder-synth:

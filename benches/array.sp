@@ -25,6 +25,7 @@ rsn srcn thn {rsource}
 
 * reset off
 vrstb rstb 0 {vdd}
+vrst rst 0 0
 
 * test currents into slice 16's outputs for their capacitance, zero in the sweep
 iloadp 0 prep_16 dc 0 ac 0
@@ -43,7 +44,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + prep_14 pren_14 prep_15 pren_15 prep_16 pren_16 prep_17 pren_17 prep_18 pren_18 prep_19 pren_19
 + prep_20 pren_20 prep_21 pren_21 prep_22 pren_22 prep_23 pren_23 prep_24 pren_24 prep_25 pren_25
 + prep_26 pren_26 prep_27 pren_27 prep_28 pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31
-+ prep_32 pren_32 prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss
++ prep_32 pren_32 prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb rst vbn vbpre vdda vss
 + preamp_array
 
 .control

@@ -15,10 +15,11 @@
 * the schematic; they must follow the clock generator whenever it changes
 .param c1trk_fall=0.417n c1trk_rise=2.112n c1ltch_rise=0.474n c1ltch_fall=1.920n
 .param c1eqb_fall=1.956n c1eqb_rise=2.328n c2clk_rise=1.711n c2clk_fall=1.997n
-.param trk_rise=0.753n trk_fall=1.619n rstb_fall=0.775n rstb_rise=1.652n
+.param trk_rise=0.753n trk_fall=1.619n rstb_fall=0.966n rstb_rise=1.826n
+.param rst_rise=0.959n rst_fall=1.830n
 
 * staircase level changes, while the preamplifiers are reset
-.param tchange=0.95n
+.param tchange=1.05n
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -69,6 +70,7 @@ rsn srcn vinn 50
 vtrk trksrc 0 dc {vdd} pulse({vdd} 0 {trk_fall - tedge/2} {tedge} {tedge} {tper + trk_rise - trk_fall - tedge} {tper})
 vtrkb trkbsrc 0 dc 0 pulse(0 {vdd} {trk_fall - tedge/2} {tedge} {tedge} {tper + trk_rise - trk_fall - tedge} {tper})
 vrstb rstbsrc 0 dc {vdd} pulse({vdd} 0 {rstb_fall - tedge/2} {tedge} {tedge} {rstb_rise - rstb_fall - tedge} {tper})
+vrst rstsrc 0 dc 0 pulse(0 {vdd} {rst_rise - tedge/2} {tedge} {tedge} {rst_fall - rst_rise - tedge} {tper})
 vc1trk c1trksrc 0 dc {vdd} pulse({vdd} 0 {c1trk_fall - tedge/2} {tedge} {tedge} {c1trk_rise - c1trk_fall - tedge} {tper})
 vc1ltch c1ltchsrc 0 dc 0 pulse(0 {vdd} {c1ltch_rise - tedge/2} {tedge} {tedge} {c1ltch_fall - c1ltch_rise - tedge} {tper})
 vc1eqb c1eqbsrc 0 dc {vdd} pulse({vdd} 0 {c1eqb_fall - tedge/2} {tedge} {tedge} {c1eqb_rise - c1eqb_fall - tedge} {tper})
@@ -76,6 +78,7 @@ vc2clk c2clksrc 0 dc 0 pulse(0 {vdd} {c2clk_rise - tedge/2} {tedge} {tedge} {c2c
 rtrk trksrc trk 20
 rtrkb trkbsrc trkb 20
 rrstb rstbsrc rstb 20
+rrst rstsrc rst 20
 rc1trk c1trksrc c1trk 20
 rc1ltch c1ltchsrc c1ltch 20
 rc1eqb c1eqbsrc c1eqb 20
@@ -97,7 +100,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + prep_15 pren_15 prep_16 pren_16 prep_17 pren_17 prep_18 pren_18 prep_19 pren_19 prep_20 pren_20
 + prep_21 pren_21 prep_22 pren_22 prep_23 pren_23 prep_24 pren_24 prep_25 pren_25 prep_26 pren_26
 + prep_27 pren_27 prep_28 pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31 prep_32 pren_32
-+ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss preamp_array
++ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb rst vbn vbpre vdda vss preamp_array
 xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 prep_2 pren_2
 + prep_3 pren_3 prep_4 pren_4 prep_5 pren_5 prep_6 pren_6 prep_7 pren_7 prep_8 pren_8
 + prep_9 pren_9 prep_10 pren_10 prep_11 pren_11 prep_12 pren_12 prep_13 pren_13 prep_14 pren_14
@@ -123,6 +126,7 @@ cwthn thn vss 120f
 cwtrk trk vss 60f
 cwtrkb trkb vss 60f
 cwrstb rstb vss 60f
+cwrst rst vss 60f
 cwc1trk c1trk vss 60f
 cwc1ltch c1ltch vss 60f
 cwc1eqb c1eqb vss 60f

@@ -43,7 +43,7 @@ rsn srcn thn 50
 
 * clocks, bias and the ladder
 xbias vbn tap20 vbp vbpre vbpc vdda vss bias
-xclk clk trk trkb rstb c1trk c1ltch c1eqb c2clk encclk vdda vss clkgen
+xclk clk trk trkb rstb rst c1trk c1ltch c1eqb c2clk encclk vdda vss clkgen
 xlad vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31
 + tap32 tap33 tap34 tap35 tap36 tap37 tap38 tap39 vss ladder
@@ -62,14 +62,15 @@ cthn thn vss 0.95p
 * output is within 1 fF of the extracted array's (the array bench's out_cap_ff, both ways)
 
 * second comparator of the centre slice, its encoder load, and the clock wires with the gates of
-* the other slices' preamplifier resets and StrongARMs and the track-and-holds' switches,
-* estimated from the gate capacitance tables (0.8 fF/um at L = 0.13 um), each with 60 fF of wire
+* the other slices' StrongARMs and the track-and-holds' switches, estimated from the gate
+* capacitance tables (0.8 fF/um at L = 0.13 um), each with 60 fF of wire
 xs2 cmidp cmidn q qb c2clk vdda vss comp2
 cwq q vss 5f
 cwenc encclk vss 10f
 cwtrk trk vss 125f
 cwtrkb trkb vss 95f
-cwrstb rstb vss 750f
+cwrstb rstb vss 60f
+cwrst rst vss 60f
 cwc1trk c1trk vss 60f
 cwc1ltch c1ltch vss 60f
 cwc1eqb c1eqb vss 60f
@@ -79,6 +80,11 @@ cwc2clk c2clk vss 300f
 eloadc loadc 0 vbpre 0 1
 vloadhi loadhi loadc 0.075
 vloadlo loadlo loadc -0.075
+
+* reset switches of the other 36 slices at the outputs' level, as devices rather than
+* capacitors, because their gate capacitance nearly doubles when they conduct
+xlrsp loadc rstb loadc vdda sg13_lv_pmos w=24u l=0.13u ng=3 m=36
+xlrsn loadc rst loadc vss sg13_lv_nmos w=60u l=0.13u ng=5 m=36
 
 * the SR latch starts in a defined state
 .ic v(q)=0
@@ -91,7 +97,7 @@ vloadlo loadlo loadc -0.075
 .control
 set num_threads=1
 save v(c1trk) v(c1ltch) v(c1eqb) v(c2clk) v(trk) v(cmidp) v(cmidn) v(q) v(qb) v(vdda) v(vd) v(thp) v(thn)
-save v(clk) v(rstb) v(pmidp) v(pmidn)
+save v(clk) v(rstb) v(rst) v(pmidp) v(pmidn)
 run
 let c1trk = v(c1trk)
 let c1ltch = v(c1ltch)
@@ -107,11 +113,12 @@ let vd = v(vd)
 let held = v(thp) - v(thn)
 let clk = v(clk)
 let rstb = v(rstb)
+let rst = v(rst)
 let pmidp = v(pmidp)
 let pmidn = v(pmidn)
 set wr_singlescale
 set wr_vecnames
-wrdata latch.txt clk c1trk c1ltch c1eqb c2clk trk rstb c1p c1n q qb vdda vd held pmidp pmidn
+wrdata latch.txt clk c1trk c1ltch c1eqb c2clk trk rstb rst c1p c1n q qb vdda vd held pmidp pmidn
 echo latch: record written
 .endc
 .end

@@ -29,6 +29,7 @@ rsn srcn vinn 50
 vtrk trk 0 {vdd}
 vtrkb trkb 0 0
 vrstb rstb 0 {vdd}
+vrst rst 0 0
 
 * track-and-hold loaded by the preamplifier array
 xbias vbn tap20 vbp vbpre vbpc vdda vss bias
@@ -46,7 +47,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + pren_17 prep_18 pren_18 prep_19 pren_19 prep_20 pren_20 prep_21 pren_21 prep_22 pren_22
 + prep_23 pren_23 prep_24 pren_24 prep_25 pren_25 prep_26 pren_26 prep_27 pren_27 prep_28
 + pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31 prep_32 pren_32 prep_33 pren_33
-+ prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss preamp_array
++ prep_34 pren_34 prep_35 pren_35 rstb rst vbn vbpre vdda vss preamp_array
 
 * held-signal bus, estimated
 cwthp thp vss 120f

@@ -32,6 +32,7 @@ rsn srcn vinn 50
 vtrk trk 0 {vdd}
 vtrkb trkb 0 0
 vrstb rstb 0 {vdd}
+vrst rst 0 0
 vc1trk c1trk 0 {vdd}
 vc1ltch c1ltch 0 0
 vc1eqb c1eqb 0 {vdd}
@@ -52,7 +53,7 @@ xpre thp thn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + prep_15 pren_15 prep_16 pren_16 prep_17 pren_17 prep_18 pren_18 prep_19 pren_19 prep_20 pren_20
 + prep_21 pren_21 prep_22 pren_22 prep_23 pren_23 prep_24 pren_24 prep_25 pren_25 prep_26 pren_26
 + prep_27 pren_27 prep_28 pren_28 prep_29 pren_29 prep_30 pren_30 prep_31 pren_31 prep_32 pren_32
-+ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb vbn vbpre vdda vss preamp_array
++ prep_33 pren_33 prep_34 pren_34 prep_35 pren_35 rstb rst vbn vbpre vdda vss preamp_array
 xc1 prep_m3 pren_m3 prep_m2 pren_m2 prep_m1 pren_m1 prep_0 pren_0 prep_1 pren_1 prep_2 pren_2
 + prep_3 pren_3 prep_4 pren_4 prep_5 pren_5 prep_6 pren_6 prep_7 pren_7 prep_8 pren_8
 + prep_9 pren_9 prep_10 pren_10 prep_11 pren_11 prep_12 pren_12 prep_13 pren_13 prep_14 pren_14

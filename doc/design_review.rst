@@ -107,9 +107,9 @@ Review of the registered encoder input
    * - F3
      - Setup and hold margins taken from a sine run depend on how close a sample falls to a threshold, so they are not a bound.
      - Costs margin
-     - Rows ``therm_setup`` and ``therm_hold`` hold the measured margins to 0.3 ns and 0.1 ns. The directed bench with slice 16 held at its threshold is not built yet.
-     - ``sine_lf`` at every corner.
-     - Open
+     - Rows ``therm_setup`` and ``therm_hold`` hold the measured margins to 0.3 ns and 0.1 ns. The directed bench ``therm_directed`` alternates full-scale samples with search samples and bisects slice 16's clocked threshold at ss_cold.
+     - ``sine_lf`` at every corner; ``therm_directed`` at ss_cold.
+     - Open. The directed search does not converge: after a full-scale sample the held difference keeps moving for about 1.5 ns after trk falls, so slice 16's threshold sits near -18.5 or +19.0 mV and still drifts by about 25 uV a cycle after 130 ns. The bench prints no bound, and the encoder's constraints keep the 0.507 ns setup of the sine runs. Both stand in ``signoff/pending`` (``therm_directed_bench``, ``th_memory``).
    * - F4
      - A follower at 0.4 mA slews 0.57 V/ns into 0.7 pF and takes half of the track phase.
      - Costs SNDR margin
@@ -355,7 +355,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Model agreement and sine rows under mismatch
      - Compare clocked and DC thresholds over 20 seeds at the worst corner.
      - The ``chain`` bench of review R6: one netlist and one mismatch sample give the DC threshold and, from a clocked staircase swept up and down around it, the clocked threshold of slice 16 (``make chain-offset``).
-     - Met for slice 16 at ss_cold. Over 20 seeds the clocked threshold lies within 1.20 mV (0.048 LSB) of the DC one, mean +0.15 mV, and within 1.48 mV (0.059 LSB) after a decision of either sign. The phases of that bench come from sources with the clock generator's ss_cold timing, so that the DC and clocked parts share one sample. Slices 1 and 31 and the other corners are not run, and stand in ``signoff/pending`` as ``clocked_thresholds_ends``.
+     - Met for slice 16 at ss_cold on the layout with the rst columns under both rails: over 20 seeds the clocked threshold lies within 2.05 mV (0.082 LSB) of the DC one, mean +0.17 mV, and within 2.51 mV (0.100 LSB) after a decision of either sign (``make chain-offset``, extracted array). The phases of that bench come from sources with the clock generator's ss_cold timing, so that the DC and clocked parts share one sample. At the ends the converter's clocked thresholds, bracketed from the 9.375 MHz codes at nominal matching, lie about 7, 13 and 2 to 7 mV beyond the DC ones at tt, ss_cold and ff_hot, because the held difference shrinks during hold; that stands in ``signoff/pending`` as ``clocked_thresholds_ends``.
    * - X8
      - q is unknown from power-up until the first c2clk, and the encoder's flow needs input delays for q.
      - Reset test and slack rows
@@ -437,7 +437,7 @@ Before the repairs above were signed off, the amended plan (the wider reset, the
      - Breaks the reset requirement at ss_cold and the repeated-sign decisions there
      - A complementary reset with an nMOS of the same size on an active-high phase, its driver's edge matched to rstb's, both drivers sized for about 1.6 pF.
      - ``latch`` at ss_cold and at ss, 1.08 V, 85 C with the residue printed and repeated-sign samples.
-     - Fixed on the schematic slices. The slice has an nMOS of 60 um in five fingers on a new phase rst beside the 24 um pMOS, and the clock generator matches rst's fall to rstb's rise within 13 ps at every corner. ``latch`` with the other slices' switches as devices on both phases (0.9 to 1.1 pF on rstb, about 2.1 pF on rst) leaves 0.87 mV at ss_cold, and no repeated-sign decision is wrong at any corner (attempt 4 in the reset record). The array is redrawn with the new switch, and the figures of the whole CI run are in the README.
+     - Fixed. The slice has an nMOS of 60 um in five fingers on a new phase rst beside the 24 um pMOS, and the clock generator matches rst's fall to rstb's rise within 13 ps at every corner. ``latch`` with the other slices' switches as devices on both phases (0.9 to 1.1 pF on rstb, about 2.1 pF on rst) leaves 0.87 mV at ss_cold and at most 1.02 mV at the five crossings, and no repeated-sign decision is wrong at any corner or crossing (attempt 4 in the reset record). On its first extraction the rst track coupled 102 fF more to thn than to thp and broke ``overdrive``, which a reordering of the pair row's gate tracks cured. The averaging ratio's margin, which the new devices' mismatch draws had eaten, came back when the ring was closed through four unit resistors. The figures of the whole CI run are in the README.
    * - Z2
      - With a follower of 400 um by 0.5 um on a 150 fF hold capacitor, the follower's 1.5 pF of gate dominates the hold node, and at 190.625 MHz the held sample is 1.2 to 1.4 times too large, 17.7 dB of SNDR at tt.
      - Would block ``sndr_190m``
@@ -455,6 +455,6 @@ Before the repairs above were signed off, the amended plan (the wider reset, the
      - Would void the threshold rows
      - One name and polarity, rstb, throughout.
      - Reading the sources.
-     - Not a fault of the sources: the array, the clock generator, the top level and every bench use rstb (active low), and ``thresholds``, ``th`` and ``array`` hold it at vdda. The plan's wording is older than the pin.
+     - Not a fault of the sources when reviewed: every block then used rstb (active low) alone. The complementary reset of Z1 has since added an active-high phase rst, a port of its own on the slice, the array and the clock generator; ``thresholds``, ``th`` and ``array`` hold rstb at vdda and rst at vss, so both switches are off there, and ``chain`` drives both phases with the clock generator's ss_cold times.
 
-Checked and found sound by the reviewer: the ladder scaling and the top code at ss_cold, the track-and-hold's DC range at ss_cold with the 980 um source, the clock order (break before make, first comparator latched 140 to 280 ps before trk rises, reset ending 50 to 80 ps after sampling, over 1.2 ns of regeneration before c2clk, the track windows), the thermometer's arrival at the encoder, the common-mode kick at the reset's release, the dummies on their rails, the symmetry of the reset between outp and outn, the tap kickback, the merged extraction's junction areas, and the power.
+Checked and found sound by the reviewer: the ladder scaling and the top code at ss_cold, the track-and-hold's DC range at ss_cold with the 980 um source, the clock order (break before make, first comparator latched 140 to 280 ps before trk rises, reset ending 50 to 80 ps after sampling, over 1.2 ns of regeneration before c2clk, the track windows), the thermometer's arrival at the encoder, the common-mode kick at the reset's release, the dummies on their rails, the symmetry of the reset between outp and outn, the tap kickback, the merged extraction's junction areas, and the power. The reset's end has since moved: with the complementary reset's phase splitter and drivers it comes 140, 210 and 110 ps after the sampling edge at tt, ss_cold and ff_hot (``latch`` waveforms of the CI run in the README), and the preamplifiers still amplify for at least 1.09 ns at 400 MS/s before the first comparator latches.

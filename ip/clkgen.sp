@@ -1,5 +1,5 @@
 * Clock generator
-.subckt clkgen clk trk trkb rstb c1trk c1ltch c1eqb c2clk encclk vdda vss
+.subckt clkgen clk trk trkb rstb rst c1trk c1ltch c1eqb c2clk encclk vdda vss
 
 * input buffer
 xi1 clkb clk vdda vss sg13g2_inv_2                         ; 27 ps into 5 fF at tt (delay table)
@@ -47,12 +47,46 @@ xt1 trk ta vdda vss sg13g2_inv_16                          ; two sampling switch
 xt2b trkb trk vdda vss sg13g2_inv_8                        ; two dummy switches of 20 um
 
 * preamplifier reset
-* A NAND of its own, so that the 39 reset gates and their wire do not slow the sampling edge
+* A NAND of its own, so that the 39 reset gate pairs and their wire do not slow the sampling edge
 xa2 tb clkr clkrd vdda vss sg13g2_nand2_2                  ; the same decode as trk's
-xr1 r1 tb vdda vss sg13g2_inv_8                            ; fan-out near 5 into three inv_16
-xr2a rstb r1 vdda vss sg13g2_inv_16                        ; 39 reset switches of 24 um and wire, about 0.75 pF off
+
+* reset phase splitter
+* tb reaches p2 through two inverters and p3 through one, and the cross-coupled pair pulls the
+* two together, so rstb's rise and rst's fall leave here at one time. Without the pair, rst fell
+* 30 to 41 ps before rstb rose.
+xp1 p1 tb vdda vss sg13g2_inv_2
+xp2 p2 p1 vdda vss sg13g2_inv_8                            ; with xp3, puts rst's fall within 12 ps of rstb's rise at every corner
+xp3 p3 tb vdda vss sg13g2_inv_8
+xk1 p2 p3 vdda vss sg13g2_inv_4
+xk2 p3 p2 vdda vss sg13g2_inv_4
+
+* rstb driver
+xr1a r1 p2 vdda vss sg13g2_inv_8                           ; two inv_8, fan-out near 6 into six inv_16
+xr1b r1 p2 vdda vss sg13g2_inv_8
+xr2a rstb r1 vdda vss sg13g2_inv_16                        ; 39 pMOS reset gates of 24 um (0.9 to 1.1 pF of gate charge a swing) and wire
 xr2b rstb r1 vdda vss sg13g2_inv_16
 xr2c rstb r1 vdda vss sg13g2_inv_16
+xr2d rstb r1 vdda vss sg13g2_inv_16
+xr2e rstb r1 vdda vss sg13g2_inv_16
+xr2f rstb r1 vdda vss sg13g2_inv_16
+
+* rst driver
+xs1a s1 p3 vdda vss sg13g2_inv_8                           ; four inv_8 into twelve inv_16
+xs1b s1 p3 vdda vss sg13g2_inv_8
+xs1c s1 p3 vdda vss sg13g2_inv_8
+xs1d s1 p3 vdda vss sg13g2_inv_8
+xs2a rst s1 vdda vss sg13g2_inv_16                         ; 39 nMOS reset gates of 60 um (about 2.1 pF) and wire, so twice rstb's drive
+xs2b rst s1 vdda vss sg13g2_inv_16
+xs2c rst s1 vdda vss sg13g2_inv_16
+xs2d rst s1 vdda vss sg13g2_inv_16
+xs2e rst s1 vdda vss sg13g2_inv_16
+xs2f rst s1 vdda vss sg13g2_inv_16
+xs2g rst s1 vdda vss sg13g2_inv_16
+xs2h rst s1 vdda vss sg13g2_inv_16
+xs2i rst s1 vdda vss sg13g2_inv_16
+xs2j rst s1 vdda vss sg13g2_inv_16
+xs2k rst s1 vdda vss sg13g2_inv_16
+xs2l rst s1 vdda vss sg13g2_inv_16
 
 * StrongARM clock
 xc1 c2a clkr clkdb vdda vss sg13g2_nor2_2                  ; high from the falling edge until clkd falls

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Array and top-level netlists
-"""Writes ladder.sp, preamp_array.sp, comp1_array.sp, comp2_array.sp and tokavel.sp.
+"""Writes ladder.sp, preamp_array.sp, comp1_array.sp, comp2_array.sp and tokavel.sp, and the
+benches' reference_array.inc, latch_network.inc and converter_metered.inc.
 
 Run `python3 ip/generate.py` after changing a count, a resistor or a wire load here."""
 
@@ -14,6 +15,7 @@ TAPS = range(1, 40)
 
 # averaging resistors (rppd)
 PREAMP_R1 = "w=1u l=18u"  # 4.8 kohm against about 5 kohm of slice output; 3.2 kohm gave a worse sigma ratio and 0.11 LSB of nominal INL
+PREAMP_CLOSING = 4  # unit resistors in series closing the preamplifier ring
 COMP1_R1 = "w=0.5u l=18u"  # 9.5 kohm, weak enough that the latch still beats both neighbours
 
 # estimated wire loads
@@ -55,15 +57,19 @@ def ladder():
     return out + [".ends ladder"]
 
 
-def ring(prefix, resistor, outputs, reason, wires=True):
-    """Averaging resistors between neighbours, the crossed closing resistor and, until drawn, wire loads."""
+def ring(prefix, resistor, outputs, reason, closing=1, wires=True):
+    """Averaging resistors between neighbours, the crossed closing path of `closing` unit resistors in
+    series and, until drawn, wire loads."""
     out = ["", f"* averaging network, {prefix}", f"* {reason}"]
     for side in "pn":
         for k in range(FIRST, LAST):
             out.append(f"xr{side}{tag(k)} {outputs}{side}_{tag(k)} {outputs}{side}_{tag(k + 1)} vss rppd {resistor}")
     out += ["", "* ring closed with crossed polarity"]
-    out.append(f"xrxp {outputs}p_{tag(LAST)} {outputs}n_{tag(FIRST)} vss rppd {resistor}")
-    out.append(f"xrxn {outputs}n_{tag(LAST)} {outputs}p_{tag(FIRST)} vss rppd {resistor}")
+    for side, far in (("p", "n"), ("n", "p")):
+        nodes = [f"{outputs}{side}_{tag(LAST)}"] + [f"{outputs}x{side}_{j}" for j in range(1, closing)]
+        nodes.append(f"{outputs}{far}_{tag(FIRST)}")
+        names = [f"xrx{side}"] + [f"xrx{side}{j}" for j in range(1, closing)]
+        out += [f"{name} {a} {b} vss rppd {resistor}" for name, a, b in zip(names, nodes, nodes[1:])]
     if not wires:
         return out
     out += ["", "* averaging and ring wires, estimated (4 fF a node, 40 fF for the closing wire)"]
@@ -77,14 +83,17 @@ def preamp_array():
     taps = [f"tap{k}" for k in TAPS]
     outputs = [f"pre{side}_{tag(k)}" for k in SLICES for side in "pn"]
     out = header("Preamplifier array")
-    out += wrap([".subckt preamp_array", "thp", "thn", *taps, *outputs, "rstb", "vbn", "vbp", "vdda", "vss"])
+    out += wrap([".subckt preamp_array", "thp", "thn", *taps, *outputs, "rstb", "rst", "vbn", "vbp", "vdda", "vss"])
     out += ["", "* slices; each pair sees its own tap, so it only handles the residue"]
     for k in SLICES:
-        out.append(f"xs{tag(k)} thp thn tap{k + 4} tap{36 - k} prep_{tag(k)} pren_{tag(k)} rstb vbn vbp vdda vss preamp")
+        out.append(f"xs{tag(k)} thp thn tap{k + 4} tap{36 - k} prep_{tag(k)} pren_{tag(k)} rstb rst vbn vbp vdda vss preamp")
     # Drawn, so its wire loads come from the extracted layout
     out += ring("preamplifier outputs", PREAMP_R1, "pre",
-                "4.8 kohm against about 5 kohm of slice output, so offsets spread over a few neighbours",
-                wires=False)
+                "4.8 kohm against about 5 kohm of slice output, so offsets spread over a few neighbours; "
+                "the closing path is four units in series, because the far slice it brings round is "
+                "saturated where a real neighbour would still be partly linear (one unit pushed slices 1 "
+                "and 31 out by 1.7 mV at ss_cold, four leave under 0.2 mV at every corner)",
+                closing=PREAMP_CLOSING, wires=False)
     return out + [".ends preamp_array"]
 
 
@@ -114,37 +123,64 @@ def comp2_array():
     return out + [".ends comp2_array"]
 
 
-def tokavel():
+# Supply net of each block that draws from vdda, in the metered converter of the power bench
+METERED_SUPPLIES = {"bias": "vdda_bias", "clkgen": "vdda_clk", "th": "vdda_th",
+                    "preamp_array": "vdda_pre", "comp1_array": "vdda_c1", "comp2_array": "vdda_c2"}
+
+
+def converter_body(supply):
+    """Instances and wire loads of the converter, each block on the supply net supply(block)."""
     taps = [f"tap{k}" for k in TAPS]
     pre = [f"pre{side}_{tag(k)}" for k in SLICES for side in "pn"]
     c1 = [f"c1{side}_{tag(k)}" for k in SLICES for side in "pn"]
     c1_used = [f"c1{side}_{k}" for k in USED for side in "pn"]
     therm = [f"therm{k}" for k in range(31)]
-    out = header("Tokavel converter, analog part")
-    out += wrap([".subckt tokavel", "vinp", "vinn", "vrt", "vrb", "clk", "ibias", *therm, "encclk", "vdda", "vss"])
-    out += ["", "* bias and clocks; the bench's current enters the rail diode itself, so ibias is vbn"]
-    out.append("xbias ibias tap20 vbp vbpre vbpc vdda vss bias")
-    out.append("xclk clk trk trkb rstb c1trk c1ltch c1eqb c2clk encclk vdda vss clkgen")
+    out = ["", "* bias and clocks; the bench's current enters the rail diode itself, so ibias is vbn"]
+    out.append(f"xbias ibias tap20 vbp vbpre vbpc {supply('bias')} vss bias")
+    out.append(f"xclk clk trk trkb rstb rst c1trk c1ltch c1eqb c2clk encclk {supply('clkgen')} vss clkgen")
     out += ["", "* track-and-hold, one per side"]
-    out.append("xthp vinp thp trk trkb vbp vdda vss th")
-    out.append("xthn vinn thn trk trkb vbp vdda vss th")
+    out.append(f"xthp vinp thp trk trkb vbp {supply('th')} vss th")
+    out.append(f"xthn vinn thn trk trkb vbp {supply('th')} vss th")
     out += ["", "* ladder"]
     out += wrap(["xlad", "vrt", "vrb", *taps, "vss", "ladder"])
     out += ["", "* preamplifiers and comparators"]
-    out += wrap(["xpre", "thp", "thn", *taps, *pre, "rstb", "ibias", "vbpre", "vdda", "vss", "preamp_array"])
-    out += wrap(["xc1", *pre, *c1, "c1trk", "c1ltch", "c1eqb", "ibias", "vbpc", "vdda", "vss", "comp1_array"])
-    out += wrap(["xc2", *c1_used, *therm, "c2clk", "vdda", "vss", "comp2_array"])
+    out += wrap(["xpre", "thp", "thn", *taps, *pre, "rstb", "rst", "ibias", "vbpre", supply("preamp_array"),
+                 "vss", "preamp_array"])
+    out += wrap(["xc1", *pre, *c1, "c1trk", "c1ltch", "c1eqb", "ibias", "vbpc", supply("comp1_array"), "vss",
+                 "comp1_array"])
+    out += wrap(["xc2", *c1_used, *therm, "c2clk", supply("comp2_array"), "vss", "comp2_array"])
     out += ["", "* held-signal bus and clock wires, estimated (120 fF a side, 60 fF a clock net)"]
     out += [f"cwthp thp vss {BUS_WIRE}", f"cwthn thn vss {BUS_WIRE}"]
-    out += [f"cw{net} {net} vss {CLOCK_WIRE}" for net in ("trk", "trkb", "rstb", "c1trk", "c1ltch", "c1eqb", "c2clk")]
+    out += [f"cw{net} {net} vss {CLOCK_WIRE}" for net in ("trk", "trkb", "rstb", "rst", "c1trk", "c1ltch", "c1eqb", "c2clk")]
+    return out
+
+
+def tokavel():
+    therm = [f"therm{k}" for k in range(31)]
+    out = header("Tokavel converter, analog part")
+    out += wrap([".subckt tokavel", "vinp", "vinn", "vrt", "vrb", "clk", "ibias", *therm, "encclk", "vdda", "vss"])
+    out += converter_body(lambda block: "vdda")
     return out + [".ends tokavel"]
+
+
+def metered_converter():
+    """The converter's body at the bench's top level, with an ammeter in each block's supply.
+
+    The instances are tokavel()'s own, so the power bench measures the converter that the
+    other benches simulate."""
+    out = ["* Tokavel converter at the top level with one vdda ammeter a block, for the power bench",
+           "* Generated by ip/generate.py; edit that script, not this file.",
+           "", "* supply ammeters, one a block"]
+    out += [f"vam_{net[5:]} vdda {net} 0" for net in METERED_SUPPLIES.values()]
+    out += converter_body(METERED_SUPPLIES.__getitem__)
+    return out
 
 
 def reference_array():
     """Bench copy of the slices with no averaging resistors, for the unaveraged thresholds."""
     out = ["* Unaveraged reference slices", "* Generated by ip/generate.py; edit that script, not this file."]
     for k in SLICES:
-        out.append(f"xrp{tag(k)} thp thn tap{k + 4} tap{36 - k} rprep_{tag(k)} rpren_{tag(k)} rstb vbn vbpre vdda vss preamp")
+        out.append(f"xrp{tag(k)} thp thn tap{k + 4} tap{36 - k} rprep_{tag(k)} rpren_{tag(k)} rstb rst vbn vbpre vdda vss preamp")
         out.append(f"xrc{tag(k)} rprep_{tag(k)} rpren_{tag(k)} rc1p_{tag(k)} rc1n_{tag(k)} c1trk c1ltch c1eqb vbn vbpc vdda vss comp1")
     return out
 
@@ -158,7 +194,7 @@ def latch_network():
            "* Generated by ip/generate.py; edit that script, not this file."]
     names = {"lo": ("reflo", "refhi"), "mid": ("refmid", "refmid"), "hi": ("refhi", "reflo")}
     for name, (refp, refn) in names.items():
-        out.append(f"xp{name} thp thn {refp} {refn} p{name}p p{name}n rstb vbn vbpre vdda vss preamp")
+        out.append(f"xp{name} thp thn {refp} {refn} p{name}p p{name}n rstb rst vbn vbpre vdda vss preamp")
     for name in names:
         out.append(f"xc{name} p{name}p p{name}n c{name}p c{name}n c1trk c1ltch c1eqb vbn vbpc vdda vss comp1")
     for stage, resistor in (("p", PREAMP_R1), ("c", COMP1_R1)):
@@ -175,7 +211,8 @@ def latch_network():
 
 
 def main():
-    for name, lines in [("reference_array.inc", reference_array()), ("latch_network.inc", latch_network())]:
+    for name, lines in [("reference_array.inc", reference_array()), ("latch_network.inc", latch_network()),
+                        ("converter_metered.inc", metered_converter())]:
         bench = HERE.parent / "benches" / name
         bench.write_text("\n".join(lines) + "\n")
         print(f"generate: wrote {bench.name}")

@@ -43,7 +43,7 @@ PLAN = [
     ("tie", "vss"),
     ("row", [("xta", "xtb")]),
     ("tie", "vss"),
-    ("row", PAIRS),
+    ("row", [PAIRS[0], ("xrn",), PAIRS[1]]),
     ("tie", "vss"),
     ("well", None),
     ("tie", "vdda"),
@@ -51,7 +51,12 @@ PLAN = [
     ("tie", "vdda"),
     ("row", [("xdp", "xdn"), ("xrs",)]),
 ]
-RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "vbn": "vbn", "vbp": "vbp"}
+RAILS = {"inp": "thp", "inn": "thn", "rstb": "rstb", "rst": "rst", "vbn": "vbn", "vbp": "vbp"}
+# Gate tracks of the pair row, the reset phase flanked by the two taps and the held inputs
+# outermost, so its swing reaches thp and thn alike
+GATE_ORDER = ["inp", "refp", "rst", "refn", "inn"]
+# Gate columns that cross the held inputs' rails alike, so a phase edge reaches thp and thn equally
+BALANCED = {"rst"}
 SUPPLIES = ("vss", "vdda")
 SIDES = ("outp", "outn")
 
@@ -228,6 +233,8 @@ class Row:
         # Keep outp and outn off neighbouring tracks, with a rail track between them if need be
         self.diffusion_nets = apart(self.diffusion_nets, self.rail)
         self.gate_nets = apart(self.gate_nets)
+        if set(GATE_ORDER) <= set(self.gate_nets):
+            self.gate_nets = GATE_ORDER + [net for net in self.gate_nets if net not in GATE_ORDER]
 
         # Give short fingers a track zone below the Activ, reached by longer columns
         self.shortest = min(island[0].finger for island in self.islands)
@@ -301,7 +308,11 @@ class Row:
                     rect(cell, METAL[1], column, y0 + width + 0.17, centre + side * CONT_SIZE / 2, y0 + width + 0.43)
                     continue
                 track = y0 + self.gate_track(gate.gate)
-                rect(cell, METAL[1], centre - COLUMN / 2, y0 + width + 0.17, centre + COLUMN / 2, track + 0.145)
+                top = track + 0.145
+                if gate.gate in BALANCED:
+                    # Run on past the track, under as many rails above as it passed below
+                    top = y0 + self.gate_track(GATE_ORDER[-1]) + 0.5
+                rect(cell, METAL[1], centre - COLUMN / 2, y0 + width + 0.17, centre + COLUMN / 2, top)
                 via(cell, 1, centre, track)
                 connections.setdefault(gate.gate, []).append((track, centre))
             x = columns[-1] + EDGE + ISLAND_GAP
@@ -462,10 +473,42 @@ def main(out):
         top.add(gdstk.Label(f"pren_{generate.tag(k)}", (snap(index * pitch + spines["outn"]), snap(head_low + 1.0)),
                             layer=METAL[3][0], texttype=LABEL))
 
+    # Chain the closing path's further unit resistors right of the last slice, outp's chain left of
+    # outn's: top head to the level track, then bottom to bottom and top to top, ending on a bottom head
+    extra = generate.PREAMP_CLOSING - 1
+    chain_pitch = width + 2.5
+    block = snap(count * pitch + spines["outn"] + 2.0)
+    ends = {}
+    for index, (net, lift) in enumerate((("outp", 0.0), ("outn", step))):
+        start_x = count * pitch + spines[net]
+        square(top, METAL[3], start_x, levels[net], 0.4)  # covers slice 35's Via2, at the minimum Metal3 area
+        middles = [snap(block + (index * extra + j) * chain_pitch + width / 2) for j in range(extra)]
+        for middle in middles:
+            top.add(gdstk.Reference(resistor, (snap(middle - width / 2), snap(bottom + lift))))
+            for head in (head_low + lift, head_high + lift):
+                via(top, 1, middle, head)
+                rect(top, METAL[2], middle - 0.25, head - 0.15, middle + 0.25, head + 0.15)
+        if extra:
+            rect(top, METAL[2], start_x - 0.15, levels[net] - 0.15, middles[0] + 0.15, levels[net] + 0.15)
+            via(top, 2, middles[0], levels[net])
+            via(top, 2, middles[0], head_high + lift)
+            rect(top, METAL[3], middles[0] - 0.15, head_high + lift - 0.15, middles[0] + 0.15, levels[net] + 0.15)
+            for j in range(extra - 1):
+                head = (head_low if j % 2 == 0 else head_high) + lift
+                rect(top, METAL[2], middles[j] - 0.15, head - 0.15, middles[j + 1] + 0.15, head + 0.15)
+            end_level = (head_low if extra % 2 == 1 else head_high) + lift
+            via(top, 2, middles[-1], end_level)
+            ends[net] = (middles[-1], end_level)
+        else:
+            ends[net] = (start_x, levels[net])
+    right = snap(block + 2 * extra * chain_pitch + 1.0)
+    print(f"layout: closing path of {generate.PREAMP_CLOSING} unit resistors a side, {right - count * pitch:.1f} um "
+          "right of the last slice")
+
     # Add dummy resistors at both row ends, tied to vss
     vss_rail = min(ties["vss"])
-    rect(top, METAL[2], -pitch, vss_rail - RAIL / 2, (count + 1) * pitch, vss_rail + RAIL / 2)
-    for origin in (-pitch, count * pitch):
+    rect(top, METAL[2], -pitch, vss_rail - RAIL / 2, right + pitch, vss_rail + RAIL / 2)
+    for origin in (-pitch, right - spines["outp"] - offset + 1.5):
         for net, lift in (("outp", 0.0), ("outn", step)):
             left = origin + spines[net] + offset
             middle = left + width / 2
@@ -477,24 +520,34 @@ def main(out):
             rect(top, METAL[3], middle - 0.15, vss_rail - 0.15, middle + 0.15, head_high + lift + 0.15)
             via(top, 2, middle, vss_rail)
 
-    # Close the ring crossed, with wires of equal length; the higher track absorbs the spine spacing
-    spacing = spines["outn"] - spines["outp"]
-    low_track = levels["outn"] + 2.0
-    closing = {"outp": (levels["outp"], spines["outn"], levels["outn"], low_track + spacing),
-               "outn": (levels["outn"], spines["outp"], levels["outp"], low_track)}
+    # Close the ring crossed, with wires of equal length; outn's track sets the height and outp's
+    # is placed so that both wires are equally long
+    other = {"outp": "outn", "outn": "outp"}
+    track = {"outn": levels["outn"] + 2.0}
+
+    def wire(net, height):
+        start_x, start_level = ends[net]
+        return (height - start_level) + (start_x - spines[other[net]]) + (height - levels[other[net]])
+
+    target = wire("outn", track["outn"])
+    start_x, start_level = ends["outp"]
+    track["outp"] = snap((target - (start_x - spines["outn"]) + start_level + levels["outn"]) / 2)
+    if abs(track["outp"] - track["outn"]) < CLOSING + 0.5:
+        raise AssertionError(f"closing tracks too close: {track}")
     lengths = {}
-    for net, (start_level, end_x, end_level, track) in closing.items():
-        start_x = count * pitch + spines[net]
+    for net in SIDES:
+        start_x, start_level = ends[net]
+        end_x, end_level = spines[other[net]], levels[other[net]]
         half = CLOSING / 2
-        rect(top, METAL[3], start_x - half, start_level - 0.15, start_x + half, track + half)
-        rect(top, METAL[4], end_x - half, track - half, start_x + half, track + half)
-        rect(top, METAL[3], end_x - half, end_level - 0.15, end_x + half, track + half)
+        rect(top, METAL[3], start_x - half, start_level - 0.15, start_x + half, track[net] + half)
+        rect(top, METAL[4], end_x - half, track[net] - half, start_x + half, track[net] + half)
+        rect(top, METAL[3], end_x - half, end_level - 0.15, end_x + half, track[net] + half)
         for x in (start_x, end_x):
             for dx in (-0.25, 0.25):
                 for dy in (-0.25, 0.25):
-                    via(top, 3, x + dx, track + dy)
-        lengths[net] = (track - start_level) + (start_x - end_x) + (track - end_level)
-    if abs(lengths["outp"] - lengths["outn"]) > 1e-6:
+                    via(top, 3, x + dx, track[net] + dy)
+        lengths[net] = wire(net, track[net])
+    if abs(lengths["outp"] - lengths["outn"]) > 0.01:
         raise AssertionError(f"closing wires differ: {lengths}")
     print(f"layout: closing wires {lengths['outp']:.2f} um each")
 

@@ -34,6 +34,26 @@ def load_codes(folder, latency, period):
     return code_record(read_table(path), latency, period, RECORD)["codes"], path
 
 
+def draw_spectrum(axes, codes, fclk):
+    """Bins of a code record relative to a full-scale sine; returns its dynamic figures."""
+    figures = dynamic_figures(codes)
+    power = figures["power"]
+    full_scale = (2 ** 5 / 2) ** 2 / 2
+    level = 10 * np.log10(np.maximum(power, 1e-20) / full_scale)
+    frequency = np.arange(power.size) * fclk / codes.size / 1e6
+    axes.vlines(frequency[1:], -120, level[1:], color="tab:blue")
+    axes.plot(frequency[figures["signal_bin"]], level[figures["signal_bin"]], "o",
+              color="tab:red")
+    axes.set_ylim(-100, 5)
+    axes.set_xlim(0, frequency[-1])
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Power (dBFS)")
+    axes.set_title(f"SNDR {figures['sndr_db']:.2f} dB, "
+                   f"SFDR {figures['sfdr_db']:.2f} dB, {codes.size} codes")
+    axes.grid(True, alpha=0.3)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plot the spectrum of a sine run's codes.")
     parser.add_argument("folder", type=Path, help="run folder holding codes.txt or sine.txt")
@@ -47,24 +67,10 @@ def main():
         # Compute the spectrum
         codes, source = load_codes(arguments.folder, arguments.latency, 1.0 / arguments.fclk)
         print(f"plot_spectrum: {codes.size} codes from {source}")
-        figures = dynamic_figures(codes)
-        power = figures["power"]
-        full_scale = (2 ** 5 / 2) ** 2 / 2
-        level = 10 * np.log10(np.maximum(power, 1e-20) / full_scale)
-        frequency = np.arange(power.size) * arguments.fclk / codes.size / 1e6
 
         # Draw the bins relative to a full-scale sine
         figure, axes = plt.subplots(figsize=(6, 3.5), dpi=100)
-        axes.vlines(frequency[1:], -120, level[1:], color="tab:blue")
-        axes.plot(frequency[figures["signal_bin"]], level[figures["signal_bin"]], "o",
-                  color="tab:red")
-        axes.set_ylim(-100, 5)
-        axes.set_xlim(0, frequency[-1])
-        axes.set_xlabel("Frequency (MHz)")
-        axes.set_ylabel("Power (dBFS)")
-        axes.set_title(f"SNDR {figures['sndr_db']:.2f} dB, "
-                       f"SFDR {figures['sfdr_db']:.2f} dB, {codes.size} codes")
-        axes.grid(True, alpha=0.3)
+        draw_spectrum(axes, codes, arguments.fclk)
         figure.tight_layout()
         figure.savefig(arguments.output)
         plt.close(figure)

@@ -57,6 +57,15 @@ class Post:
             raise MeasureError(f"{variable} is '{text}', not a finite number")
         return value
 
+    def temperature_kelvin(self):
+        text = os.environ.get("SIGNOFF_TEMP")
+        if text is None or not text.strip():
+            raise MeasureError("SIGNOFF_TEMP is not set")
+        celsius = self.parameter("SIGNOFF_TEMP", None)
+        if not -60.0 <= celsius <= 200.0:
+            raise MeasureError(f"SIGNOFF_TEMP is {celsius:g} C, outside -60 to 200 C")
+        return celsius + 273.15
+
     def period(self):
         frequency = self.parameter("SIGNOFF_FCLK", 1.0 / PERIOD)
         if frequency <= 0:

@@ -18,57 +18,139 @@ Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter on IHP SG13G2 for
  ibias --> [bias] ---> vbn, vbp to every block
 ```
 
-The preamplifier array is drawn by a script and simulated in every converter bench from its extraction. The other blocks are simulated from their schematics with estimated wire loads.
+The preamplifier array is drawn by a script and simulated in every converter bench from its extraction. The other blocks are simulated from their schematics with estimated wire loads. The datasheet (`doc/datasheet.md`) gives the pins, timing, reference rule, power by block, every row's figure, and the averaged against unaveraged thresholds.
 
 ## Results
 
-Every converter figure below is from the whole `bash .ci/run` of this source on a clean clone with an empty HOME (34.5 minutes on 8 cores), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. None is from the model, which is not built yet.
+Every converter figure below is from the whole `bash .ci/run` of source e47c388 on a clean clone with an empty HOME (37.3 minutes on 8 cores), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. The model rows come from the real-number model, whose parameters the `model` bench takes from block runs on the same netlists (extracted array) in the same CI run.
 
 | Row | Limit | Figure | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 29.7 dB | tt | extracted array | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 20.4 mW | tt | extracted array | `sine_hf` |
+| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 30.9 dB | tt | extracted array | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 22.4 mW | tt | extracted array | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 at every corner | tt, ss_cold, ff_hot | extracted array | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB at tt, 1 LSB at ss_cold, 1 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 of 16 at tt, 0 of 16 at ss_cold, 0 of 16 at ff_hot | tt, ss_cold, ff_hot | extracted array | `overdrive` |
 | Overdrive recovery at 500 MS/s, stretch (`overdrive_500`) | 0 errors | 0 of 16 at tt, 0 of 16 at ss_cold, 0 of 16 at ff_hot | tt, ss_cold, ff_hot | extracted array | `overdrive` |
-| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.18 to 0.14 LSB at tt, -0.19 to 0.15 LSB at ss_cold, -0.19 to 0.15 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
-| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.24 to 0.33 LSB at tt, -0.24 to 0.34 LSB at ss_cold, -0.24 to 0.35 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
-| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.417 at tt, 0.436 at ss_cold, 0.415 at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
-| Array INL at nominal matching (`array_inl`) | within 0.5 LSB | within 0.048 LSB at tt, within 0.048 LSB at ss_cold, within 0.049 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `array` |
+| Threshold DNL, 20 seeds (`threshold_dnl`) | within 0.4 LSB | -0.14 to 0.18 LSB at tt, -0.15 to 0.18 LSB at ss_cold, -0.15 to 0.20 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
+| Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.31 to 0.31 LSB at tt, -0.31 to 0.30 LSB at ss_cold, -0.34 to 0.32 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
+| Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.410 at tt, 0.409 at ss_cold, 0.417 at ff_hot | tt, ss_cold, ff_hot | extracted array | `thresholds` |
+| Array INL at nominal matching (`array_inl`) | within 0.5 LSB | within 0.005 LSB at tt, within 0.006 LSB at ss_cold, within 0.007 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `array` |
 | Track-and-hold gain (`th_gain`) | at least 0.97 | 0.979 at tt, 0.970 at ss_cold, 0.980 at ff_hot | tt, ss_cold, ff_hot | extracted array load | `th` |
 | First comparator's track window (`latch_track_window`) | at least 450 ps | 806 ps at tt, 588 ps at ss_cold, 910 ps at ff_hot | tt, ss_cold, ff_hot | schematic | `latch` |
-| Repeated-sign decisions (`latch_repeat_errors`) | 0 | 0 of 10 at tt, 3 of 10 at ss_cold, 3 of 10 at ff_hot, missed | tt, ss_cold, ff_hot | schematic | `latch` |
-| Reset residue after a full-scale step (`preamp_reset_residue`) | at most 1.25 mV | 0.1 mV at tt, 10.1 mV at ss_cold, 0.2 mV at ff_hot, missed | tt, ss_cold, ff_hot | schematic | `latch` |
+| Repeated-sign decisions (`latch_repeat_errors`) | 0 | 0 of 10 at tt, 0 of 10 at ss_cold, 0 of 10 at ff_hot | tt, ss_cold, ff_hot | schematic | `latch` |
+| Reset residue after a full-scale step (`preamp_reset_residue`) | at most 1.25 mV | 0.04 mV at tt, 0.87 mV at ss_cold, 0.06 mV at ff_hot | tt, ss_cold, ff_hot | schematic | `latch` |
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | RTL | `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | RTL | `encoder_reset` |
-| Model rows, the agreement goal and the encoder flow rows | see the limits file | not built | | | |
+| Encoder routing violations (`encoder_route`) | 0 | 0 | slow and fast Liberty | OpenROAD flow | `encoder_flow` |
+| Encoder setup and hold slack (`encoder_setup_slow`, `encoder_hold_slow`, `encoder_setup_fast`, `encoder_hold_fast`) | at least 0 ns | setup 0.370 ns slow, 0.536 ns fast; hold 0.638 ns slow, 0.267 ns fast | slow and fast Liberty | OpenROAD flow | `encoder_flow` |
+| Model SNDR, 190.625 MHz, 20 seeds (`model_sndr`) | at least 25 dB | 30.67 to 31.46 dB at tt, 29.55 to 30.73 dB at ss_cold, 30.18 to 31.35 dB at ff_hot | tt, ss_cold, ff_hot | model | `model` |
+| Model SNDR, stretch (`model_sndr_stretch`) | at least 28 dB | 29.55 dB at the worst seed (ss_cold) | tt, ss_cold, ff_hot | model | `model` |
+| Model SNDR at nominal matching (`model_sndr_typ`) | at least 25 dB | 31.54 dB | tt | model | `model` |
+| Model against transistors (goal `model_agreement_db`) | at most 2 dB | 0.62 dB | tt | model and extracted array | `model`, `sine_hf` |
 
-The other project rows of `signoff/tokavel.toml` are met at every corner in the same run: the nominal threshold INL (within 0.069 LSB), the end slopes (0.947 to 1.003), the preamplifier's diode current at the crossings (7.53 to 11.47 uA), the latch rows at alternating signs (no wrong decision, q and qb equal for at most 90 ps, a swing of at least 0.33 V at the c2clk edge) and the thermometer's setup and hold to the encoder clock (at least 0.53 ns and 1.51 ns). The 9.375 MHz records give 28.1 dB at tt, 29.3 dB at ss_cold, 27.5 dB at ff_hot of SNDR.
+The other project rows of `signoff/tokavel.toml` are met at every corner in the same run: the nominal threshold INL (within 0.007 LSB), the end slopes (0.950 to 1.021), the preamplifier's diode current at the crossings (8.05 to 11.50 uA), the latch rows at alternating signs (no wrong decision, q and qb equal for at most 95 ps, a swing of at least 0.42 V at the c2clk edge) and the thermometer's setup and hold to the encoder clock (at least 0.52 ns and 1.51 ns). The 9.375 MHz records give 28.2 dB at tt, 29.5 dB at ss_cold and 28.0 dB at ff_hot of SNDR.
 
-The rows that are missed stand in `signoff/pending` with their reasons and best figures, and the two reset rows have three recorded attempts in `doc/attempts/reset.md`. The preamplifier's pMOS reset leaves 10.1 mV of a full-scale step at ss_cold, where its gate drive is only about 0.55 V, and samples of 1 mV whose sign repeats after an opposite step are decided wrong 3 times in 10 at ss_cold and at ff_hot. A wider switch clears more of the step but its channel charge costs decisions at ff_hot, and the narrower 8 um switch lost 14 of 16 overdrive decisions at 500 MS/s at ss_cold. The next step is a complementary reset whose halves open together, which needs a new port through the array.
+The rows that are missed stand in `signoff/pending` with their reasons and best figures. The preamplifier's outputs are reset by two switches: the 24 um pMOS on rstb and a 60 um nMOS on a phase rst of its own, whose fall the clock generator matches to rstb's rise within 13 ps. At ss_cold the outputs sit near 0.55 V, where the pMOS alone has little gate drive, and the nMOS conducts best just where the pMOS is weakest. The pMOS alone left 10.1 mV of a full-scale step and lost 3 of 10 repeated-sign decisions at ss_cold and at ff_hot; the pair leaves 0.87 mV and loses none (`doc/attempts/reset.md`, four attempts). Each averaging ring is closed with crossed polarity; the preamplifier's ring closes through four unit resistors in series, because its far end brings round a saturated slice where a real neighbour would still be partly linear. One unit pushed slices 1 and 31 out by 1.7 mV at nominal matching, half of the averaged array's spread, and four leave under 0.2 mV at every corner.
 
-The comparator chain of slice 16, as the converter decides, has an input-referred offset of 2.21 mV sigma (0.088 LSB) over 20 seeds at ss_cold, and its clocked threshold lies within 1.20 mV (0.048 LSB) of the DC threshold that the rows judge, within 1.48 mV after a decision of either sign. The first comparator's own track-mode offset is 1.65 mV sigma at its input. These figures are from `make chain-offset` on this source's circuits, with the extracted array, outside CI. That bench drives the phases from sources with the clock generator's ss_cold timing, so that its DC and clocked parts share one mismatch sample, and it measures slice 16 only.
+The comparator chain of slice 16, as the converter decides, has an input-referred offset of 2.52 mV sigma (0.101 LSB) over 20 seeds at ss_cold, against 1.78 mV for its DC threshold. Its clocked threshold lies within 2.05 mV (0.082 LSB) of the DC threshold that the rows judge, 0.17 mV above it on average, so the two agree within 0.1 LSB. After a decision of one sign the clocked threshold moves by 0.81 mV on average (the memory of the last decision), and it then lies within 2.51 mV of the DC threshold, 0.100 LSB. The first comparator's own track-mode offset is 2.19 mV sigma at its input. These figures are from `make chain-offset` on source c21d252, with the extracted array, outside CI (about 30 minutes on 4 cores). That bench drives the phases from sources with the clock generator's ss_cold timing, so that its DC and clocked parts share one mismatch sample, and it measures slice 16 only. With the rst phase reaching thp through 5.7 fF more than thn, in the layout before the reset gate's columns were extended under the thn rail, the largest difference had been 3.08 mV (0.123 LSB). At the ends of the range the clocked thresholds lie further out than the DC ones, as the model section below describes; that stands in `signoff/pending` as `clocked_thresholds_ends`.
 
-Slice 16's output capacitance is 139.2 to 139.6 fF extracted against 138.4 fF in the schematic at ss_cold (`make output-load CORNER=ss_cold`). The dummy fingers at each device's ends have their gate and outer diffusion on their own rail and are listed in the slice's schematic, so the schematic carries their junctions and LVS matches them.
+Slice 16's output capacitance is 184.8 to 184.9 fF extracted against 185.3 fF in the schematic at ss_cold, 183.5 to 183.6 against 183.8 fF at tt and 183.1 to 183.2 against 183.1 fF at ff_hot (`make output-load CORNER=C`, on this source). The dummy fingers at each device's ends have their gate and outer diffusion on their own rail and are listed in the slice's schematic, so the schematic carries their junctions and LVS matches them.
 
 ![Layout of the left end of the preamplifier array](doc/preamp_array_layout.png)
 
-The picture shows the left end of the drawn array (the dummy averaging resistors at the row's end and the first three dummy slices, the averaging resistors above them), drawn by `scripts/plot_layout.py` from `make layout`. The array is 1050.8 um by 76.8 um and holds 819 devices in LVS.
+The picture shows the left end of the drawn array (the dummy averaging resistors at the row's end and the first three dummy slices, the averaging resistors above them), drawn by `scripts/plot_layout.py` from `make layout`. The array is 1084.5 um by 84.4 um and holds 942 devices in LVS. The nMOS reset switch of each slice sits between its two input pairs, and the closing path's three further unit resistors of each side sit right of slice 35.
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of the `sine_hf` run at tt of the CI run named above, 29.7 dB with the extracted array, drawn by `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of the `sine_hf` run at tt of the CI run named above, 30.9 dB with the extracted array, drawn by `scripts/plot_datasheet.py` with the spectrum code of `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. The drawn preamplifier array has a configuration of its own, `signoff/preamp_array.toml`, which checks its layout with the kit's DRC deck and by LVS, extracts its capacitance, and holds the INL of its own output zero crossings (`array_inl`) at every corner on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there. The CI run named above ended in `SIGNOFF PASS` for `preamp_array` and `SIGNOFF OPEN` for `tokavel`.
+The project's sign-off is the `signoff` command, a tool that the project needs on your machine. It runs the benches in `benches/` at the corners of `signoff/tokavel.limits.toml` and holds every figure to its row. The drawn preamplifier array has a configuration of its own, `signoff/preamp_array.toml`, which checks its layout with the kit's DRC deck and by LVS, extracts its capacitance, and holds the INL of its own output zero crossings (`array_inl`) at every corner on the extracted netlist. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`, each with its reason, and the converter is not signed off while any row stands there. The CI run named above ended in `SIGNOFF PASS` for both `preamp_array` and `tokavel`; the items in `signoff/pending` are not rows, so signoff does not judge them, and the converter is still not signed off while they stand. Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must make its row fail: a crossed neutralisation in the first comparator (`latch_errors`), the closing wires of the array left open at one end (LVS of `preamp_array`), an encoder whose bubble correction looks at two inputs instead of three (`encoder_failures`), and a track-and-hold follower current source drawn at a tenth of its width (`model_sndr_typ`).
 
-Both configurations give the array as `build/extracted/preamp_array.merged.spice`, which `make extract` writes: it runs `signoff extract` on the drawn array (with `-D merged=`, which takes the configuration's own `extracted` key away for that step) and merges the parallel fingers of each device with `scripts/merge_fingers.py`, 2,691 fingers into 665 instances with their widths, finger counts and junction areas summed and every capacitor kept. signoff matches that netlist to the schematic and checks its capacitance before any bench uses it. Rerun `make extract` after any change of the slice or the layout script.
+Both configurations give the array as `build/extracted/preamp_array.merged.spice`, which `make extract` writes: it runs `signoff extract` on the drawn array (with `-D merged=`, which takes the configuration's own `extracted` key away for that step) and merges the parallel fingers of each device with `scripts/merge_fingers.py`, 2,964 fingers into 782 instances with their widths, finger counts and junction areas summed and every capacitor kept. signoff matches that netlist to the schematic and checks its capacitance before any bench uses it. Rerun `make extract` after any change of the slice or the layout script.
 
-The converter has no feedback amplifier and no self-biased block, so it has no stability or start-up row. ngspice's devices are silent in transient, so the sine benches carry no device noise. No noise estimate from `.noise` has been run yet, and that item stands in `signoff/pending`.
+## Encoder layout
+
+The encoder is taken through the stock OpenROAD flow with `flow/encoder/config.mk` and `flow/encoder/constraint.sdc` (`bash scripts/encoder_flow.sh`, the command bench `encoder_flow`). The clock is 2.5 ns with a 5 % derate of cells and nets both ways. The thermometer's input delays come from the transistor runs: the max delay is the period less the smallest `therm_setup` (0.507 ns at ss_cold) and the min delay the smallest `therm_hold` (1.513 ns at ff_hot), both from the CI run named above. The script runs the flow from synthesis to the final report (not the flow's own LVS, which fails as installed), then times the routed netlist with its SPEF in OpenSTA with one corner's Liberty at a time (slow 1.08 V 125 C, fast 1.32 V -40 C). A step that fails, or a report that is missing or unreadable, fails the bench.
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Setup slack, slow | 0.370 ns |
+| Hold slack, slow | 0.638 ns |
+| Setup slack, fast | 0.536 ns |
+| Hold slack, fast | 0.267 ns |
+| Cells, without fill | 199 (36 flip-flops), 3,244 um2 |
+
+These figures are from the `encoder_flow` bench of the CI run named above. Run alone, the flow takes about 105 s and 2 CPU-minutes on 2 cores.
+
+## Noise
+
+`make noise` estimates the front end's input-referred noise at slice 16 from `.noise`, with the clock held in track and slice 16 at its threshold. It integrates the output noise of the first comparator from 1 kHz to 100 GHz, divides it by the chain's DC gain, and adds the sampled kT/C of the two 0.6 pF hold capacitors. It is an estimate: the clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise.
+
+| Corner | Chain DC gain | Bandwidth | Chain noise | kT/C | Total, input-referred |
+|---|---|---|---|---|---|
+| tt | 16.5 | 88 MHz | 132 uV | 118 uV | 177 uV (0.007 LSB) |
+| ss_cold | 19.6 | 80 MHz | 118 uV | 112 uV | 162 uV (0.006 LSB) |
+| ff_hot | 11.9 | 101 MHz | 166 uV | 128 uV | 210 uV (0.008 LSB) |
+
+These are from `make noise` on source e47c388, with the extracted array, outside CI.
+
+## Model
+
+`model/tokavel_model.sv` is a real-number SystemVerilog model of the converter, and the command bench `model` (`scripts/model_bench.py`) builds its parameters from short runs of the blocks at the run's corner and mismatch sample, through signoff's header and netlist, so the extracted array is in them. Nothing is cached between runs. The bench writes `model_params.svh` into its run folder, compiles the model with the encoder's RTL in Icarus, converts the 128-sample 190.625 MHz record at -0.5 dBFS (`sndr_db`) and the 9.375 MHz record at +0.5 dBFS (`lf_sndr_db`, `lf_max_error_lsb`), and prints the parameters as figures.
+
+| Part of the model | Equation | Block run |
+|---|---|---|
+| Hold node in track | dv/dt = (vin - v) / tau(v), frozen from trk's fall to its rise | 9 track-and-hold copies at levels from -0.24 to +0.24 V, clocked by the clock generator, `.ac` at 100 MHz on the hold node |
+| Follower | first order towards held(v) with its own tau, each step limited to the rising and falling slew rates | the same copies, and two full-scale steps whose rate is taken over the middle 40 % of the step |
+| Sample | hold_share times (out_p - out_n), plus Gaussian noise, taken when c1ltch rises | the clock generator with the measured load of each phase, and a held pair at +0.3 V loaded by the averaged arrays over two periods, whose difference at the second latch over the unloaded copies' is hold_share |
+| Threshold k | tap difference of slice k, plus the raw preamplifier offsets of slices k - 8 to k + 8 and the first-comparator offsets of slices k - 3 to k + 3, each times its averaging weight at slice 16, plus the StrongARM's offset divided by the gain in front of it at the c2clk edge | one DC sweep of the 39 unaveraged slices (offsets and transconductances), one operating point of the averaged arrays with an injection at each neighbour (weights), the 31 StrongARMs with their inner nodes held (offsets), and a first comparator loaded by a StrongARM (gain at the c2clk edge) |
+| Noise | the `.noise` estimate of the section above, as a Gaussian sample a conversion | `.noise` of one chain at slice 16 |
+| Encoder | `rtl/encoder.sv` as it is | |
+
+A sample takes about 57 s of the command on one core (51 s of ngspice, of which 22 s is the loaded pair, and 6 s of Icarus), besides the sign-off's own set-up of the run. `model_sndr` runs it at 20 seeds at every corner and `model_sndr_typ` at tt at nominal matching; the goal `model_agreement_db` compares the latter with the transistor run's `sndr_190m`.
+
+`make model-agreement` holds the model against the transistors on a record it was not fitted to, the 9.375 MHz sine at +0.5 dBFS at nominal matching at every corner, with the `sine_lf` bench for the transistors (extracted array) and the `model` bench for the model. It writes `build/agreement/result.md`. The transistor runs were made on source 63d9ac4 with the working tree of 2f0ebc1, whose circuits and `sine_lf` deck are those of this source, and the model runs on source bd3067e, extracted array. They gave:
+
+| Corner | SNDR, transistors (dB) | SNDR, model (dB) | Model less transistors (dB) | Largest code error, transistors (LSB) | Largest code error, model (LSB) |
+|---|---|---|---|---|---|
+| tt | 28.16 | 28.36 | +0.20 | 1 | 1 |
+| ss_cold | 29.54 | 31.21 | +1.67 | 1 | 1 |
+| ff_hot | 28.04 | 28.21 | +0.17 | 1 | 1 |
+
+The model is within 2 dB of the transistors at every corner and gives the same largest code error. It was not at first: without the share of the held difference that the arrays' load leaves at the latch, the model gave 26.94, 27.17 and 26.99 dB, 2.4 dB under the transistors at ss_cold. At +0.5 dBFS the SNDR is set by how far the end thresholds lie beyond the peak, and reading the transistor codes against their input showed the converter's clocked thresholds spread wider than the DC ones: the step between them, referred to the input, is 25.07 mV at tt, 25.51 mV at ss_cold and 25.19 mV at ff_hot, against 24.7 to 24.8 mV in that model. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input) shows where the gain goes. The difference of the follower outputs falls from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and that of the hold nodes by 2.7 % over the same time. The likely path is the preamplifier outputs pulling the follower outputs through the input devices' gate-drain capacitance, and the followers' large gate-source capacitance carrying part of that back onto the 0.6 pF hold nodes; that run does not separate the two. The model's track-and-hold copies drive a plain 997 fF load, so the bench now also runs a held pair loaded by the averaged arrays and takes the share left at the second latch (0.977, 0.948 and 0.979 at tt, ss_cold and ff_hot). The model still lacks the memory of the previous sample that the same mechanism gives after a full-scale step (`th_memory` in `signoff/pending`), and at ss_cold its 9.375 MHz SNDR is 1.7 dB above the transistors'.
+
+At 190.625 MHz the model does not see everything that limits the transistors. The transistors give 30.92 dB at tt (`make main`, source c21d252), 31.52 dB at ff_hot and 24.23 dB with 2 missing codes at ss_cold (`make sine-corners`, source 5d94cd3), all at nominal matching with the extracted array, while the model gives 31.54, 31.23 and 30.46 dB. No row asks for the transistor figure at ss_cold, but it means that the model's `model_sndr` at ss_cold is optimistic. At ss_cold the follower is still slewing up when trk falls after a large step, its gate capacitance drags the hold node along, and a sample then depends on the one before it; the directed thermometer bench shows the held difference moving for about 1.5 ns after trk falls. A model of that drag taken from a full-scale step matched ss_cold but took 4.5 to 5.5 dB too much at tt and ff_hot, and was taken back (`doc/attempts/model_memory.md`). The item stands in `signoff/pending` as `th_memory`.
+
+The planted fault on the model row is a follower current source drawn at a tenth of its width (`tests/faults/th_source_dropped_zero.patch`): its follower rises at 0.04 V/ns and the model gives 10.7 dB at tt (source bd3067e).
+
+## Power
+
+`make power` runs the `power` bench at every corner. It simulates the converter's own instance list (`benches/converter_metered.inc`, written by `ip/generate.py` from the same list as `ip/tokavel.sp`) with an ammeter in each block's supply, converting the 190.625 MHz sine at -0.5 dBFS, and averages eight periods after two. The blocks must add up to what the supplies deliver. No row reads these figures; the datasheet does.
+
+| Block | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Track-and-holds | 1.16 mW | 0.89 mW | 1.45 mW |
+| Bias | 0.46 mW | 0.37 mW | 0.56 mW |
+| Ladder | 0.24 mW | 0.22 mW | 0.26 mW |
+| Preamplifier array | 7.45 mW | 6.33 mW | 8.63 mW |
+| First-comparator array | 7.73 mW | 5.56 mW | 10.16 mW |
+| StrongARM array | 0.98 mW | 0.67 mW | 1.40 mW |
+| Clock generator | 4.68 mW | 3.64 mW | 6.02 mW |
+| Total | 22.69 mW | 17.69 mW | 28.49 mW |
+
+These are from `make power` on source 2f0ebc1, extracted array, outside CI (2.3 minutes a corner).
+
+## Stability
+
+The converter has no feedback amplifier and no self-biased block, so it has no stability or start-up row. ngspice's devices are silent in transient, so the sine benches carry no device noise; the section above gives the estimate from `.noise`.
 
 ## Running
+
+You need ngspice, Icarus Verilog, Yosys, OpenROAD with OpenSTA, the `signoff` command and Python 3 on the path, `PDK_ROOT` naming the folder that holds `ihp-sg13g2`, and `FLOW_HOME` naming the OpenROAD flow's `flow` folder, whose Makefile takes the encoder through place and route.
 
 The main job converts the 190.625 MHz sine at the typical corner, prints SNDR and analog power, and writes the spectrum to `build/spectrum_tt.png`:
 
@@ -76,13 +158,17 @@ The main job converts the 190.625 MHz sine at the typical corner, prints SNDR an
 make main
 ```
 
-The tests of the measurement code, the finger merge, the sizing lookups and the encoder run with:
+The tests of the measurement code, the model's parameter extraction and its Icarus runs, the finger merge, the sizing lookups and the encoder run with:
 
 ```
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current. `make layout` draws the preamplifier array into `build/layout/`, `make extract` extracts and merges it, and `make png` redraws its picture. `make output-load CORNER=ss_cold` prints slice 16's output capacitance on the extracted array and on the schematic. `make chain-offset` runs the comparator chain of slice 16 over 20 seeds at ss_cold (about 4 CPU-minutes a seed) and prints each seed's DC and clocked thresholds.
+Both first install the Python packages of `requirements.txt` with pip and write the encoder's XSPICE gates from the RTL (`make encoder`); `make main` also draws, extracts and merges the preamplifier array. Both were tried in a fresh clone of source c21d252 with an empty HOME. `make test` passed its 264 tests in about a minute. `make main` took 28 minutes on one core; its last lines are signoff's figure line, `sine_hf tt: ... sndr_db=30.92 ... analog_mw=22.358 ...`, the two rows it meets (`sndr_190m` at 30.92 dB and `analog_power` at 22.36 mW), and `plot_spectrum: wrote build/spectrum_tt.png`. The run itself is in `build/signoff/tokavel.sim.sine_hf/`.
+
+`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current. `make layout` draws the preamplifier array into `build/layout/`, `make extract` extracts and merges it, and `make png` redraws its picture. `make output-load CORNER=ss_cold` prints slice 16's output capacitance on the extracted array and on the schematic, and `make noise` gives the noise estimate at every corner. `make chain-offset` runs the comparator chain of slice 16 over 20 seeds at ss_cold (about 6 CPU-minutes a seed) and prints each seed's DC and clocked thresholds.
+
+`make power` runs the power bench at every corner, `make model-agreement` compares the model with the transistors at 9.375 MHz at every corner (about 95 CPU-minutes, most of it the three `sine_lf` runs), and `scripts/plot_datasheet.py` draws the datasheet's plots from those runs and a whole sign-off run (see the datasheet's last section).
 
 `make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. It was not run on this source.
 
@@ -94,36 +180,38 @@ The benches follow that rule in `benches/reference.inc`: a `th` cell in track, w
 
 ## Clock phases
 
-The clock generator derives every phase from `clk`. The track-and-holds sample at the falling edge, and the preamplifiers then amplify until the next rising edge, where the first comparators latch. The StrongARMs decide after the falling edge on what the first comparators hold, and then the first comparators' outputs are joined by the equaliser and track their preamplifiers again. The encoder registers `therm` at the rising edge. The times below are 50 % points after the start of the clock source's 50 ps edge, read from `latch` at each corner at 400 MS/s.
+The clock generator derives every phase from `clk`. The track-and-holds sample at the falling edge, and the preamplifiers then amplify until the next rising edge, where the first comparators latch. The StrongARMs decide after the falling edge on what the first comparators hold, and then the first comparators' outputs are joined by the equaliser and track their preamplifiers again. The encoder registers `therm` at the rising edge. The times below are 50 % points after the start of the clock source's 50 ps edge, read from the `latch` runs at each corner at 400 MS/s of the CI run of source 466eb2b, whose clock generator is that of this release. rst's edges lie within 10 ps of rstb's.
 
 | Phase | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | c1trk falls, then c1ltch rises (first comparator latches) | rising | 0.30, 0.33 ns | 0.44, 0.50 ns | 0.22, 0.25 ns |
-| trk rises, rstb falls (track-and-holds track, preamplifiers reset) | rising | 0.52, 0.54 ns | 0.78, 0.80 ns | 0.40, 0.41 ns |
-| trk falls (sampling instant), rstb rises | falling | 0.27, 0.29 ns | 0.39, 0.43 ns | 0.20, 0.22 ns |
+| trk rises, then rstb falls and rst rises (track-and-holds track, preamplifiers reset) | rising | 0.52, 0.66 ns | 0.78, 0.99 ns | 0.40, 0.50 ns |
+| trk falls (sampling instant), then rstb rises and rst falls | falling | 0.27, 0.41 ns | 0.39, 0.60 ns | 0.20, 0.30 ns |
 | c2clk rises (StrongARMs decide) | falling | 0.32 ns | 0.49 ns | 0.24 ns |
 | c1ltch falls | falling | 0.45 ns | 0.69 ns | 0.33 ns |
 | c1eqb low (first comparator's outputs joined) | falling | 0.48 to 0.74 ns | 0.73 to 1.10 ns | 0.35 to 0.56 ns |
 | c2clk falls | falling | 0.52 ns | 0.77 ns | 0.39 ns |
 | c1trk rises | falling | 0.59 ns | 0.89 ns | 0.44 ns |
 
-The equaliser starts a dlygate4sd1 after the falling edge, 1.5 times the StrongARM's slowest decision (160 ps at ss_cold) after c2clk rises, and lasts 370 ps at ss_cold. It ends before the next rising edge at every corner and crossing at 400 MS/s, 150 ps before it at ss_cold, so the first comparator tracks its preamplifier for at least 564 ps (`latch_track_window`). At 500 MS/s it ends 102 ps after the rising edge at ss_cold.
+The reset ends 140, 210 and 110 ps after the sampling instant at tt, ss_cold and ff_hot, behind the two inverters of its phase splitter and the banks of inv_16 that drive both phases, so the preamplifiers amplify for at least 1.09 ns at 400 MS/s (ss_cold) before c1trk falls. The equaliser starts a dlygate4sd1 after the falling edge, 1.5 times the StrongARM's slowest decision (160 ps at ss_cold) after c2clk rises, and lasts 370 ps at ss_cold. It ends before the next rising edge at every corner and crossing at 400 MS/s, 150 ps before it at ss_cold, so the first comparator tracks its preamplifier for at least 564 ps (`latch_track_window`). At 500 MS/s it ends 102 ps after the rising edge at ss_cold.
 
 ## CPU time
 
-Each ngspice run takes one core. The times are those of the runs in the CI run named above, read from the start of each run's netlist and the end of its log, with eight runs side by side on the 8-core machine and nothing else running.
+Each ngspice run takes one core. The times are those of the runs in the CI run named above, read from the first and last file written in each run's folder, with eight runs side by side on the 8-core machine and nothing else running.
 
-| Bench | Time a run | Runs in `signoff run` |
-|---|---|---|
-| `sine_hf`, 128 samples at tt | 28.2 min to 28.2 min | 1 |
-| `sine_lf`, 128 samples | 24.2 min to 31.4 min | 3 |
-| `overdrive`, 40 periods | 6.8 min to 9.9 min | 6 |
-| `thresholds`, DC sweep of both arrays | 42 s to 79 s | 63 |
-| `latch`, 12 periods with the array's clock load | 34 s to 38 s | 6 |
-| `th` | 10 s to 12 s | 3 |
-| `array`, with DRC, LVS and extraction | the whole `signoff run signoff/preamp_array.toml` in about 1.5 min | 3 |
+| Bench | Time a run | Runs in `signoff run` | CPU-minutes |
+|---|---|---|---|
+| `sine_hf`, 128 samples at tt | 24.1 min | 1 | 24.1 |
+| `sine_lf`, 128 samples | 20.1 min to 26.2 min | 3 | 70.3 |
+| `overdrive`, 40 periods | 5.5 min to 8.3 min | 6 | 41.6 |
+| `model`, block runs and two Icarus records | 51 s to 96 s | 61 | 72.9 |
+| `thresholds`, DC sweep of both arrays | 37 s to 64 s | 63 | 49.3 |
+| `latch`, 12 periods with the array's clock load | 30 s to 34 s | 6 | 3.3 |
+| `th` | 10 s to 15 s | 3 | 0.6 |
+| `encoder_flow`, the OpenROAD flow and two OpenSTA runs | 87 s | 1 | about 2 on 2 cores |
+| `array`, with DRC, LVS and extraction | the whole `signoff run signoff/preamp_array.toml` in about 1.5 min | 3 | |
 
-That CI run took 34.5 minutes on 8 cores, and its spec check 31.8 minutes. Its processes used 234 CPU-minutes in all (`time` of `bash .ci/run`), of which the simulation runs above add up to about 229. That is over the 180 CPU-minutes that would let CI end within its 120 minutes on a 2-core machine: on 2 cores it would take about 120 minutes, the whole of CI's limit. The extracted array made every converter bench slower than on the schematic (a 128-sample sine 24 to 31 minutes against 17, `thresholds` 42 to 79 s against 32 s, `overdrive` with a 20 ps largest step 7 to 10 minutes against 7.3 with 10 ps), and the four 128-sample sines alone take about 112 CPU-minutes. The run also took 4.5 minutes more than the 30 planned on 8 cores, because the longest sine sets its end. Both misses stand in `signoff/pending` as `ci_time`.
+That CI run took 37.3 minutes on 8 cores. Its processes used 270.4 CPU-minutes in all (268.6 user and 1.8 system, `time` of `bash .ci/run`), of which the runs above add up to about 263; the planted faults' runs and the tests make most of the rest. Both are over the limits of 30 minutes on 8 cores and 180 CPU-minutes; on 2 cores the run would take about 135 minutes, over CI's 120. The model's 61 runs take 72 s on average side by side, over the one CPU-minute a sample that they were budgeted (57 s when one runs alone, of which 22 s is the held pair loaded by the arrays). The previous CI run, without the model rows, took 38.1 minutes and 258.1 CPU-minutes; this run's sines and `overdrive` ran 20 to 30 % faster on the same netlists, which was not traced to a cause. The misses stand in `signoff/pending` as `ci_time`, with three recorded attempts at the run settings in `doc/attempts/ci_time.md`.
 
 ## Sources
 
@@ -132,14 +220,16 @@ That CI run took 34.5 minutes on 8 cores, and its spec check 31.8 minutes. Its p
 | `ip/` | One SPICE subcircuit a block; `generate.py` writes the ladder, the arrays and the top level |
 | `layout/` | The gdstk script that draws `preamp_array`, and the kit PCells it places |
 | `rtl/` | The encoder |
+| `model/` | The real-number model and its testbench for Icarus |
 | `tb/` | Self-checking and reset benches of the encoder for Icarus |
+| `flow/` | The encoder's settings and constraints for the OpenROAD flow |
 | `benches/` | ngspice decks and their post scripts; `encoder_xspice.inc` is the encoder as XSPICE gates, written by `scripts/encoder_xspice.py` |
 | `tokavel/` | Measurement package used by the post scripts |
-| `scripts/` | The finger merge of the extracted array, the encoder's XSPICE translation and the plots |
+| `scripts/` | The model bench and the model agreement, the finger merge of the extracted array, the encoder's XSPICE translation and flow script, and the plots |
 | `sizing/` | gm/ID, delay and headroom tables and the scripts that build them |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review, design failures, corner crossings and recorded attempts |
+| `doc/` | Datasheet, design review, design failures, corner crossings and recorded attempts |
 
-Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is used, at the versions in `requirements.txt`. ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for the encoder benches), Yosys, KLayout (for the kit's PCells and DRC) and Magic (through `signoff extract`) are needed on the path.
+Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is used, at the versions in `requirements.txt`. ngspice 45 with the kit's OSDI models, Icarus Verilog 13 (for the encoder benches), Yosys, KLayout (for the kit's PCells and DRC), Magic (through `signoff extract`) and OpenROAD with OpenSTA (for the encoder's layout) are needed on the path.
 
 In the converter benches the encoder is the gate netlist that Yosys makes from `rtl/encoder.sv`, written as XSPICE gates with 10 ps delays to `benches/encoder_xspice.inc` by `make encoder`, because ngspice can roll those back when it rejects a time step. The encoder benches run that netlist beside the RTL and count its mismatches as failures.

@@ -1,6 +1,6 @@
 # Corner crossings
 
-These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings, outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. Every run is of the sources as they are. The `th` and `thresholds` runs were made before the clock generator's last change, which no DC bench sees.
+These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings (`latch` twice, with alternating and with repeated signs), outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. Every run is of the slice with the complementary reset and the array drawn with it; the `th` and `thresholds` runs are also of the ring closed through four unit resistors.
 
 | Crossing | Corner and override | What run.sp simulated |
 |---|---|---|
@@ -30,29 +30,33 @@ The bench judges threshold_inl_nominal (from -0.1 to 0.1 LSB), threshold_slope_f
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.007778..0.056677, inl_lsb=-0.080187..0.080187, sigma_ratio=19.241, avg_sigma_mv=1.3127, raw_sigma_mv=0.068224, shift1_lsb=0.025541, shift31_lsb=-0.025541, slope1_ratio=0.98542, slope31_ratio=0.98542, step_mv=24.957, gain_error_pct=-0.17027, diode_ua=8.0404..9.8211, comp1_diode_ua=2.266..2.4655 | threshold_inl_nominal met, 0.0801875. threshold_slope_first met, 0.985419. threshold_slope_last met, 0.985419. preamp_diode_current met, 8.04037 |
-| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0052444..0.043131, inl_lsb=-0.056789..0.056789, sigma_ratio=9.2438, avg_sigma_mv=0.91234, raw_sigma_mv=0.098698, shift1_lsb=0.1206, shift31_lsb=-0.1206, slope1_ratio=1.0013, slope31_ratio=1.0013, step_mv=24.799, gain_error_pct=-0.804, diode_ua=9.3095..11.155, comp1_diode_ua=4.188..4.402 | threshold_inl_nominal met, 0.0567888. threshold_slope_first met, 1.00128. threshold_slope_last met, 1.00128. preamp_diode_current met, 11.1546 |
-| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0041861..0.03611, inl_lsb=-0.046298..0.046298, sigma_ratio=76.065, avg_sigma_mv=0.73745, raw_sigma_mv=0.0096951, shift1_lsb=0.17514, shift31_lsb=-0.17514, slope1_ratio=0.98451, slope31_ratio=0.98451, step_mv=24.708, gain_error_pct=-1.1676, diode_ua=8.8335..9.6331, comp1_diode_ua=3.0055..3.0819 | threshold_inl_nominal met, 0.0462984. threshold_slope_first met, 0.984509. threshold_slope_last met, 0.984509. preamp_diode_current met, 8.83353 |
-| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0079487..0.063382, inl_lsb=-0.08797..0.08797, sigma_ratio=7.2876, avg_sigma_mv=1.4097, raw_sigma_mv=0.19344, shift1_lsb=-0.015374, shift31_lsb=0.015374, slope1_ratio=0.93942, slope31_ratio=0.93942, step_mv=25.026, gain_error_pct=0.10249, diode_ua=6.9497..7.8712, comp1_diode_ua=0.76582..0.84714 | threshold_inl_nominal met, 0.0879699. threshold_slope_first met, 0.939419. threshold_slope_last met, 0.939419. preamp_diode_current missed, 6.94968 |
-| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0032805..0.031002, inl_lsb=-0.038575..0.038575, sigma_ratio=4.3688, avg_sigma_mv=0.59824, raw_sigma_mv=0.13693, shift1_lsb=0.21498, shift31_lsb=-0.21498, slope1_ratio=1.0128, slope31_ratio=1.0128, step_mv=24.642, gain_error_pct=-1.4332, diode_ua=10.272..11.7, comp1_diode_ua=5.1979..5.3006 | threshold_inl_nominal met, 0.0385749. threshold_slope_first met, 1.01284. threshold_slope_last met, 1.01284. preamp_diode_current met, 11.7001 |
+| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.0014427..0.0072977, inl_lsb=-0.0094136..0.0094136, sigma_ratio=2.5236, avg_sigma_mv=0.17218, raw_sigma_mv=0.068227, shift1_lsb=0.12055, shift31_lsb=-0.12055, slope1_ratio=0.99607, slope31_ratio=0.99607, step_mv=24.799, gain_error_pct=-0.80364, diode_ua=8.4845..9.8218, comp1_diode_ua=2.2659..2.5148 | threshold_inl_nominal met, 0.00941356. threshold_slope_first met, 0.99607. threshold_slope_last met, 0.99607. preamp_diode_current met, 8.48452 |
+| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0011022..0.00047282, inl_lsb=-0.001147..0.001147, sigma_ratio=0.18217, avg_sigma_mv=0.017983, raw_sigma_mv=0.098714, shift1_lsb=0.1943, shift31_lsb=-0.1943, slope1_ratio=1.0217, slope31_ratio=1.0217, step_mv=24.676, gain_error_pct=-1.2954, diode_ua=9.6601..11.187, comp1_diode_ua=4.1851..4.3655 | threshold_inl_nominal met, 0.00114697. threshold_slope_first met, 1.02167. threshold_slope_last met, 1.02167. preamp_diode_current met, 11.1865 |
+| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0076752..0.0012425, inl_lsb=-0.011606..0.011606, sigma_ratio=16.613, avg_sigma_mv=0.16108, raw_sigma_mv=0.009696, shift1_lsb=0.24727, shift31_lsb=-0.24727, slope1_ratio=1.0014, slope31_ratio=1.0014, step_mv=24.588, gain_error_pct=-1.6485, diode_ua=9.275..9.6342, comp1_diode_ua=3.0054..3.1592 | threshold_inl_nominal met, 0.0116062. threshold_slope_first met, 1.00138. threshold_slope_last met, 1.00138. preamp_diode_current met, 9.63424 |
+| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0034727..0.0068366, inl_lsb=-0.0068366..0.0068366, sigma_ratio=0.25824, avg_sigma_mv=0.049956, raw_sigma_mv=0.19344, shift1_lsb=0.10079, shift31_lsb=-0.10079, slope1_ratio=0.94832, slope31_ratio=0.94832, step_mv=24.832, gain_error_pct=-0.6719, diode_ua=7.6185..7.8711, comp1_diode_ua=0.76581..0.92255 | threshold_inl_nominal met, 0.0068366. threshold_slope_first met, 0.94832. threshold_slope_last met, 0.94832. preamp_diode_current met, 7.61848 |
+| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0027008..0.00052634, inl_lsb=-0.0052342..0.0052342, sigma_ratio=0.61048, avg_sigma_mv=0.083616, raw_sigma_mv=0.13697, shift1_lsb=0.26985, shift31_lsb=-0.26985, slope1_ratio=1.0259, slope31_ratio=1.0259, step_mv=24.55, gain_error_pct=-1.799, diode_ua=10.566..11.739, comp1_diode_ua=5.1951..5.3699 | threshold_inl_nominal met, 0.00523419. threshold_slope_first met, 1.02594. threshold_slope_last met, 1.02594. preamp_diode_current met, 11.7386 |
 
 ## Comparator latch
 
-The bench judges latch_errors (at most 0), latch_equal (at most 100 ps), latch_swing (at least 0.3 V), latch_track_window (at least 450 ps) and preamp_reset_residue (at most 1.25 mV) with alternating samples (`repeat=0`), and latch_repeat_errors (at most 0) with repeated signs (`repeat=1`), at 400 MS/s. The repeated-sign case ran at crossing 4, where the reset is weakest.
+The bench judges latch_errors (at most 0), latch_equal (at most 100 ps), latch_swing (at least 0.3 V), latch_track_window (at least 450 ps) and preamp_reset_residue (at most 1.25 mV) with alternating samples (`repeat=0`), and latch_repeat_errors (at most 0) with repeated signs (`repeat=1`), at 400 MS/s. The repeated-sign case ran at every crossing.
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.44411, regeneration_ps=591.79, regeneration_tau_ps=222.21, errors=0, equal_ps=90, reset_residue_mv=0.15485, track_window_ps=563.66 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.444109. latch_track_window met, 563.663. preamp_reset_residue met, 0.154852 |
-| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.39336, regeneration_ps=761.46, regeneration_tau_ps=215.44, errors=0, equal_ps=55, reset_residue_mv=0.19175, track_window_ps=786.42 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.39336. latch_track_window met, 786.416. preamp_reset_residue met, 0.191749 |
-| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51183, regeneration_ps=516.05, regeneration_tau_ps=157.15, errors=0, equal_ps=40, reset_residue_mv=0.10533, track_window_ps=937.28 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.511829. latch_track_window met, 937.283. preamp_reset_residue met, 0.105327 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.40837, regeneration_ps=534.2, regeneration_tau_ps=203.63, errors=0, equal_ps=90, reset_residue_mv=10.135, track_window_ps=588.09 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.408373. latch_track_window met, 588.094. preamp_reset_residue missed, 10.1349 |
-| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.51585, regeneration_ps=559.2, regeneration_tau_ps=180.97, errors=0, equal_ps=40, reset_residue_mv=0.19313, track_window_ps=909.55 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.515849. latch_track_window met, 909.547. preamp_reset_residue met, 0.193133 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.41141, regeneration_ps=486.46, regeneration_tau_ps=197.07, errors=3, equal_ps=90, reset_residue_mv=10.095, track_window_ps=588.1 | latch_repeat_errors missed, 3 |
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.41506, regeneration_ps=667.35, regeneration_tau_ps=221.68, errors=0, equal_ps=90, reset_residue_mv=0.025538, track_window_ps=563.93 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.415062. latch_track_window met, 563.932. preamp_reset_residue met, 0.0255383 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.37781, regeneration_ps=815.43, regeneration_tau_ps=216.03, errors=0, equal_ps=55, reset_residue_mv=0.10666, track_window_ps=786.61 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.377805. latch_track_window met, 786.606. preamp_reset_residue met, 0.106664 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=504.63, regeneration_tau_ps=156.13, errors=0, equal_ps=40, reset_residue_mv=0.036854, track_window_ps=937.41 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.501782. latch_track_window met, 937.407. preamp_reset_residue met, 0.0368543 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.3883, regeneration_ps=594.63, regeneration_tau_ps=201.73, errors=0, equal_ps=95, reset_residue_mv=1.019, track_window_ps=588.41 | latch_errors met, 0. latch_equal met, 95. latch_swing met, 0.388303. latch_track_window met, 588.406. preamp_reset_residue met, 1.01902 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50097, regeneration_ps=587.52, regeneration_tau_ps=182.07, errors=0, equal_ps=40, reset_residue_mv=0.0080811, track_window_ps=909.69 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.500971. latch_track_window met, 909.69. preamp_reset_residue met, 0.00808112 |
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39567, regeneration_ps=801.08, regeneration_tau_ps=232.66, errors=0, equal_ps=90, reset_residue_mv=0.18702, track_window_ps=563.94 | latch_repeat_errors met, 0 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.3059, regeneration_ps=939.46, regeneration_tau_ps=213.81, errors=0, equal_ps=55, reset_residue_mv=0.03538, track_window_ps=786.61 | latch_repeat_errors met, 0 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=497.39, regeneration_tau_ps=155.51, errors=0, equal_ps=40, reset_residue_mv=0.035196, track_window_ps=937.35 | latch_repeat_errors met, 0 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39443, regeneration_ps=543.23, regeneration_tau_ps=194.27, errors=0, equal_ps=95, reset_residue_mv=1.0068, track_window_ps=588.41 | latch_repeat_errors met, 0 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50097, regeneration_ps=589.76, regeneration_tau_ps=182.08, errors=0, equal_ps=40, reset_residue_mv=0.040998, track_window_ps=909.63 | latch_repeat_errors met, 0 |
 
 ## Findings
 
-The track-and-hold meets th_gain at every crossing, with its lowest gain, 0.9701, at the ss crossings as at ss_cold. The threshold arrays meet the INL and slope rows at every crossing, with INL within 0.088 LSB. The preamplifier's diode current misses its band at crossing 4 (6.95 uA at slices 1 and 31, against 7.05 uA) and reaches 11.70 uA at crossing 5, just under 11.75 uA: with ss transistors and bcs passives the averaging resistors are lowest, so the unbalanced neighbours push the most current into a balanced slice. The spread over the corners and crossings, 6.95 to 11.70 uA, is as wide as the 25 % band, so no replica ratio centres it, and the miss stands in `signoff/pending` as `crossing_diode_current`.
+The track-and-hold meets th_gain at every crossing, with its lowest gain, 0.9701, at the ss crossings as at ss_cold. The threshold arrays meet the INL and slope rows at every crossing, with INL within 0.012 LSB. The preamplifier's diode current stays within its band at every crossing, from 7.62 uA at crossing 4 to 11.74 uA at crossing 5, just under 11.75 uA. Before the ring of the averaging network was closed through four unit resistors, the closing resistor pushed slices 1 and 31 outward and unbalanced their diodes, which then carried 6.95 uA at crossing 4; the `th` and `thresholds` tables above were rerun with the four-unit closing path (`th` gave the same figures to the last digit, since its gains are DC into the array's gates), and the `latch` table was not, because that bench holds three slices and no ring.
 
-The comparators decide every sample at every crossing with alternating signs, and the first comparator's track window is at least 564 ps (crossing 1), so the equaliser ends well before the rising edge at all five. The reset leaves 10.1 mV at crossing 4 and under 0.2 mV at the others, and at crossing 4 three of ten repeated-sign samples are decided wrong, as at ss_cold; both misses stand in `signoff/pending` with the locked corners' figures (`preamp_reset_residue`, `latch_repeat_errors`).
+The comparators decide every sample at every crossing, with alternating and with repeated signs, and the first comparator's track window is at least 564 ps (crossing 1), so the equaliser ends well before the rising edge at all five. The complementary reset leaves at most 1.02 mV at crossing 4, where ss transistors meet bcs passives, and under 0.2 mV at the others.
 
-All sixteen runs completed with no simulator error, and signoff voided none. The converter benches, the mismatch samples and the encoder benches were not run at the crossings.
+All twenty runs completed with no simulator error, and signoff voided none. The converter benches, the mismatch samples and the encoder benches were not run at the crossings.

@@ -175,3 +175,27 @@ The followers' current source was written down as 0.35 mA, 3.5 times a 100 uA bi
 ## Reset switch with an even finger count
 
 The first complementary reset had a 48 um nMOS in six fingers. With an even count the kit's model puts both outer diffusions on the same net, so one output carried 2.4 fF more than the other (172.8 against 175.2 fF in the array bench at ss_cold) and the reset residue was skewed by sign, +1.45 and -1.53 mV. Five fingers put one outer diffusion on each output, and the residue became a symmetric 1.33 mV (`latch` and `array`, schematic). The kept switch has 60 um in five fingers.
+
+## Reset phase coupled into one held input
+
+With the complementary reset drawn, the pair row's gate tracks ran inp, refp, rst, inn, refn, so the rst track lay beside the thn track in every slice. The extraction gave 153.7 fF from rst to thn and 51.2 fF to thp, and rst's fall after the sampling instant kicked the held signal differentially. `overdrive` decided 8 of 16 samples wrong at tt and at ff_hot, and `sine_lf` had 2 LSB of largest error at every corner (whole CI run, extracted array). The schematic, which has no wiring, had decided every sample right. Ordering the tracks inp, refp, rst, refn, inn put both held inputs two tracks from rst (51.2 and 45.5 fF), and `overdrive` on the new extraction decided every sample right at tt and ff_hot. The fix is in the release with the complementary reset.
+
+## Ring closure pushed the end slices out
+
+The averaging network's ring was closed with one unit resistor from slice 35 to slice -3, crossed. At nominal matching slices 1 and 31 then sat 1.7 mV (0.07 LSB) outside the line through the other slices at ss_cold, and the diodes of those slices carried 6.95 uA with ss transistors and bcs passives, under their 7.05 uA. The closing resistor brings round slice 35, fully saturated, where a real neighbour of slice -3 would still be partly linear, so the ends were pulled too hard. That systematic error was half of the averaged array's spread, and the averaging ratio over 20 seeds sat at 0.47 to 0.50 against 0.5 once the reset's new devices had changed the mismatch draws. Four unit resistors in series leave under 0.2 mV at every corner, the averaging ratio became 0.41 to 0.42 on the extracted array, and the diode current at that crossing 7.62 uA (`thresholds`, nominal and 20 seeds, and the crossing record).
+
+## Reset phase reached thp more than thn through the gate columns
+
+With the gate tracks ordered inp, refp, rst, refn, inn, the five Metal1 columns of each nMOS reset gate still ran under the thp rail on their way up to the rst track, and under no rail above it. The extraction gave rst 51.2 fF to thp and 45.5 fF to thn over the array, and rst's fall after the sampling instant moved slice 16's clocked threshold 1.83 mV above its DC threshold at ss_cold at nominal matching (`chain`, extracted array), against 0.10 mV on the schematic. Setting both couplings equal in a copy of the extracted netlist left 0.35 mV; adding 87 fF to thp, whose wiring carries less than thn's, left 1.63 mV, so the rst imbalance was the cause. Each rst column now runs on past its track under the refn and inn rails, which gives 51.2 and 49.8 fF and a nominal shift of 0.71 mV. The 20-seed chain run has not been repeated on this layout.
+
+## Model's follower slew read from the edge's feedthrough
+
+The model bench first took the follower's slew rate as the fastest change over 20 ps after a full-scale step of a track-and-hold copy. That window caught the jump that the step couples through the follower's gate-source capacitance, 1.18 V/ns at tt, while the output then rose at 0.26 V/ns and was still rising when trk fell. With that figure the model kept 30.2 dB at 190.625 MHz for a follower current source drawn at a tenth of its width, a slip that makes the follower rise ten times more slowly. The rate is now the mean slope from 30 % to 70 % of the step (0.26, 0.23 and 0.30 V/ns up at tt, ss_cold and ff_hot), the nominal SNDR is unchanged (31.0 dB at tt), and the same slip gives 11.8 dB, which is the planted fault on `model_sndr_typ` (`model` bench at tt, nominal matching; 10.7 dB once the model also took the arrays' load, source bd3067e).
+
+## Held difference shrinks during hold
+
+Reading the 9.375 MHz record's codes against its input showed the converter's clocked thresholds spread wider than the DC ones: the step between them, referred to the input, is 25.07 mV at tt, 25.51 mV at ss_cold and 25.19 mV at ff_hot, where the DC thresholds and the model give 24.7 to 24.9 mV (`sine_lf` of `make model-agreement`, extracted array). At ss_cold thresholds 1 and 31 sit near -387 and +387 mV. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input) showed where the gain goes: thp - thn falls from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and the hold nodes lose 2.7 % of their difference over the same time. The likely path is the preamplifier outputs, which move after the hold, pulling the follower outputs through the input devices' gate-drain capacitance, and the follower's large gate-source capacitance carrying part of that back onto the 0.6 pF hold node; the run does not separate the two. With alternating full-scale samples, the follower is still slewing up when the next latch comes, and the held difference overshoots by up to 20 %. The directed thermometer bench shows the same at ss_cold: for a -16 mV input after -400 mV the held difference goes from -65 mV when trk falls to +55 mV, so slice 16's clocked threshold sits about 18.5 mV towards the previous sample. All converter rows are met with this loss, but it takes up to half an LSB of the code-error margin at full scale at ss_cold. A larger hold capacitor or a follower whose gate-source capacitance is bootstrapped would reduce it. The model now takes the share of the held difference left at the latch from a held pair loaded by the averaged arrays (0.977, 0.948 and 0.979 of the unloaded copies' at tt, ss_cold and ff_hot at a constant input), which brings its 9.375 MHz SNDR within 2 dB of the transistors' at every corner; the memory of the previous sample is not in it. The same memory costs the 190.625 MHz record at ss_cold 6.7 dB against tt: 24.23 dB with 2 missing codes (`make sine-corners`, source 5d94cd3, extracted array), where no row asks for it. The circuit is not changed yet, and the item stands in `signoff/pending` as `th_memory`.
+
+## Model bench's comparator gain swamped by mismatch
+
+The model bench measured the first comparator's gain at the c2clk edge on two copies driven at plus and minus 0.1 mV. In the first whole CI run with the model rows, 40 of the 60 mismatch samples gave no figure: the copies carry their sample's offset (2.2 mV sigma), both regenerated the same way (0.737 and 0.762 V at tt, sample 3), and the bench stopped, as it must when the swings do not follow the input's sign. The copies are now written from the netlist's own `comp1` with `mm_ok=0` on each kit device, so they run at nominal matching inside the sample, while every other device of the sample keeps its mismatch. The gain only refers the StrongARM's offset to the input, where it is a few microvolts. Six samples at each corner then gave 29.55 to 31.36 dB (`signoff sim signoff/tokavel.toml model --corner tt,ss_cold,ff_hot --samples 6`, source e47c388).

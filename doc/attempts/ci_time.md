@@ -1,6 +1,10 @@
 # Sign-off time
 
-The whole CI run of the extracted-array release took 34.5 minutes on 8 cores and 234 CPU-minutes, against 30 minutes and 180 CPU-minutes. The simulation runs account for about 229 CPU-minutes: the four 128-sample sines 112, the six overdrive runs 50, the 63 threshold sweeps 60, and `latch`, `th` and the array's own sign-off the rest. The slowest sine (`sine_lf` at ff_hot, 31.4 minutes) sets the wall time.
+The whole CI run of the extracted-array release took 34.5 minutes on 8 cores and 234 CPU-minutes, against 30 minutes and 180 CPU-minutes. The simulation runs account for about 229 CPU-minutes: the four 128-sample sines 112, the six overdrive runs 50, the 63 threshold sweeps 60, and `latch`, `th` and the array's own sign-off the rest. The slowest sine (`sine_lf` at ff_hot, 31.4 minutes) sets the wall time. The attempts below were measured on that run.
+
+The latest CI run (the release with the tracking track-and-hold and the pMOS reset, on a clean clone with an empty HOME and nothing else on the machine) took 28.6 minutes on 8 cores and 189.5 CPU-minutes: the sines 92, `overdrive` 41, `thresholds` 47, `latch` and `th` 4. The wall time is met; the CPU time is still 9.5 CPU-minutes over.
+
+The CI run of the release with the complementary reset and the four-unit ring closure took 38.4 minutes on 8 cores and 261.1 CPU-minutes: the sines 126, `overdrive` 58, `thresholds` 64, `latch` and `th` 6, with `sine_lf` at ff_hot the longest at 34.7 minutes. Paired runs of the previous and the new netlists, side by side on the idle machine, gave a 12 ns window of `sine_hf` at tt 56.4 and 59.5 s of analysis (2,937 and 3,079 iterations) and the `thresholds` sweep at ss_cold 49.4 and 57.4 s (1,767 and 1,760 iterations, so each iteration costs 16 % more with the new devices). That accounts for part of the growth; the rest was not traced. Both limits are missed. The next CI run, which added the encoder's OpenROAD flow (about 2 CPU-minutes), took 38.1 minutes and 258.1 CPU-minutes.
 
 Each attempt below was run on copies of that CI run's `run.sp` files, by hand with the run's own `.spiceinit`, one ngspice per core, while other runs shared the machine. Iteration and time-point counts come from ngspice's `rusage all`; they do not depend on the machine's load, while the seconds do.
 

@@ -34,4 +34,14 @@ On one 24 um switch at ss_cold, the pMOS has 2.3 kohm at the 0.59 V output level
 | e | 24 um | 56 um, 7 fingers | 1.21 / 1.15 mV | 0 / 0 | 0 / 0 | |
 | f | 24 um | 60 um, 5 fingers | 0.87 / 0.82 mV | 0 / 0 | 0 / 0, swing 0.32 V at repeat=1 | 0 / 0 |
 
-With six fingers both outer diffusions of the nMOS land on outn, so outp and outn carried 172.8 and 175.2 fF and the residue was skewed (+1.45 and -1.53 mV); an odd count balances them. Variant d meets the residue but loses decisions and swing at ff_hot, where the wider pMOS's channel charge moves the common mode at release. Variant f is kept. At ss_cold its outputs' common mode drops 55 to 60 mV at the release, against a 52 mV rise with the pMOS alone, and the difference decays with a time constant of about 116 ps (180 ps before). At 500 MS/s it leaves 11.8 mV at ss_cold, where the reset has 0.4 ns after the step, and one wrong decision at ff_hot comes in a quiet period before any step, from the first comparator's memory of its last decision. The cost is output capacitance, 185.3 fF against 138.5 fF at ss_cold in the array bench on the schematic, and about 1.9 mW more in the clock generator at tt.
+With six fingers both outer diffusions of the nMOS land on outn, so outp and outn carried 172.8 and 175.2 fF and the residue was skewed (+1.45 and -1.53 mV); an odd count balances them. Variant d meets the residue but loses decisions and swing at ff_hot, where the wider pMOS's channel charge moves the common mode at release. Variant f was the best. At ss_cold its outputs' common mode drops 55 to 60 mV at the release, against a 52 mV rise with the pMOS alone, and the difference decays with a time constant of about 116 ps (180 ps before). At 500 MS/s it leaves 11.8 mV at ss_cold, where the reset has 0.4 ns after the step, and one wrong decision at ff_hot comes in a quiet period before any step, from the first comparator's memory of its last decision. The cost is output capacitance, 185.3 fF against 138.5 fF at ss_cold, and 2.3 mW more analog power at tt (22.7 mW in `sine_hf` on the schematic, with 30.3 dB of SNDR). The rerun of `latch` at the five crossings of the corner record met every latch row, with at most 1.02 mV of residue (ss transistors with bcs passives).
+
+The array was redrawn with the nMOS between the two input pairs, and the whole CI run of that state failed on the extracted array. `overdrive` decided 8 of 16 samples wrong at tt and at ff_hot, `sine_lf` had 2 LSB of largest error at every corner and `sndr_190m` fell to 28.8 dB. The extraction showed why: the rst gate track ran beside the inn track, so rst reached thn through 153.7 fF and thp through 51.2 fF, and its fall after the sampling instant kicked the held signal differentially. Ordering the pair row's gate tracks inp, refp, rst, refn, inn put the held inputs at equal distance (51.2 and 45.5 fF), and `overdrive` on that extraction decided all 16 samples right at tt and at ff_hot at both rates. The same CI run also moved `averaging_ratio`, a DC figure that the reset switches (off in the threshold sweep) do not touch, from 0.415 to 0.436 to between 0.469 and 0.5005 against 0.5, the last at ss_cold. The three new devices of each slice draw their own mismatch, so every seed's sample of the other devices changed. The per-seed ratio spreads from 0.30 to 0.74, so the mean of 20 seeds has little margin whichever samples are drawn.
+
+The complementary reset with the reordered tracks was first kept on a branch, while the release kept the 24 um pMOS.
+
+## Margin on the averaging ratio, and the release
+
+The averaging ratio's thin margin was not the reset's doing. Threshold sweeps at ss_cold over 8 seeds with the mismatch of one group of devices at a time (the kit's `mm_ok=0` on every other device, hand runs of copies of the sign-off's run folders, schematic) showed that about 1.1 mV of the averaged array's 2.2 mV spread came from no mismatch at all: at nominal matching slices 1 and 31 sat 1.7 mV outside the line through the other slices, because the ring's closing resistor brings round a far slice that is saturated where a real neighbour would still be partly linear. Closing the ring through four unit resistors in series, rather than one, leaves under 0.2 mV at every corner (one unit 1.11 mV rms at ss_cold, two 0.55, three 0.24, four 0.04 mV; the open ring -0.86 mV). The first comparator's ring made no difference. With the four-unit closing path drawn (the chain of three further units right of slice 35), `thresholds` over 20 seeds on the extracted array gave an averaging ratio of 0.409 to 0.417 at the three corners, where the complementary reset with the one-unit ring had given 0.469 to 0.5005, and a nominal INL within 0.007 LSB.
+
+The complementary reset is therefore in this release, with the four-unit closing path. The figures of the whole CI run are in the README.
