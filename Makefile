@@ -74,12 +74,18 @@ png: layout
 tail-check:
 	$(PYTHON) scripts/tail_sensitivity.py $(CORNER)
 
-# Compare slice 16's clocked threshold with its DC threshold over 20 mismatch samples at ss_cold
 # Estimate the front end's input-referred noise at slice 16 from .noise, at every corner
 .PHONY: noise
 noise: extract
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/noise
 
+# Bound the thermometer's setup and hold with slice 16 searched to its threshold after full-scale
+# samples, at ss_cold (design review F3)
+.PHONY: therm-directed
+therm-directed: all extract
+	$(SIGNOFF) sim $(CONFIG) therm_directed --corner ss_cold --out build/therm_directed
+
+# Compare slice 16's clocked threshold with its DC threshold over 20 mismatch samples at ss_cold
 .PHONY: chain-offset
 chain-offset: extract
 	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --samples 20 -j 4 --out build/chain_offset

@@ -13,12 +13,12 @@
 * The first cycle keeps the full step because the converter is still settling from its operating
 * point, and the last nine cycles move by stepmin alone, so the level keeps crossing the threshold
 * while the threshold still drifts towards mid-scale by about 25 uV a cycle.
-* The centres sit about 19 mV towards the full-scale sample before them, because at ss_cold the held
-* signal still moves by about 38 mV in the direction of the step after trk falls, and the first
-* comparator still holds a few millivolts of the last decision when it latches. Wider searches put
-* the thresholds near -18.45 mV after minus full scale and near 18.95 mV after plus full scale
-* 130 ns into the run.
-.param centre_up=-18.45m centre_down=18.95m step=0.25m stepmin={step/8} fs=0.4 cycles=13
+* The centres sit about 19 mV towards the full-scale sample before them, because at ss_cold the
+* follower outputs are still about 16 mV short of a 400 mV step when trk falls and their difference
+* then moves by about 46 mV in the step's direction during hold (the follower's channel charge
+* taken back from the floating hold node). Searches with an 8 times larger step from 0 and from
+* -12 and +12 mV put the thresholds at -19.0 and +19.4 mV within 0.25 mV.
+.param centre_up=-18.9m centre_down=19.35m step=0.25m stepmin={step/8} fs=0.4 cycles=13
 
 * The input moves 0.65 ns after a rising edge, once the first comparators latch (0.50 ns at
 * ss_cold) and before the track-and-holds track (0.78 ns), so they track the new sample for the

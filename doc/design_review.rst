@@ -109,13 +109,13 @@ Review of the registered encoder input
      - Costs margin
      - Rows ``therm_setup`` and ``therm_hold`` hold the measured margins to 0.3 ns and 0.1 ns. The directed bench ``therm_directed`` alternates full-scale samples with search samples and bisects slice 16's clocked threshold at ss_cold.
      - ``sine_lf`` at every corner; ``therm_directed`` at ss_cold.
-     - Open. The directed search does not converge: after a full-scale sample the held difference keeps moving for about 1.5 ns after trk falls, so slice 16's threshold sits near -18.5 or +19.0 mV and still drifts by about 25 uV a cycle after 130 ns. The bench prints no bound, and the encoder's constraints keep the 0.507 ns setup of the sine runs. Both stand in ``signoff/pending`` (``therm_directed_bench``, ``th_memory``).
+     - Met. After the track-and-hold's memory was reduced (1.2 pF hold capacitor, 0.70 mA followers), the directed search at ss_cold converges: slice 16's clocked threshold is -18.76 mV after minus full scale and +19.33 mV after plus full scale, each bracketed within 31 uV, its slowest change comes 529 ps after c2clk, and the smallest setup of any bit is 0.474 ns (therm15) and the smallest hold 1.898 ns (``make therm-directed``, extracted array, outside CI because no row reads it). The encoder's constraints take the 0.474 ns as their setup.
    * - F4
      - A follower at 0.4 mA slews 0.57 V/ns into 0.7 pF and takes half of the track phase.
      - Costs SNDR margin
-     - Follower current raised to 0.7 mA with a 0.6 pF hold capacitor.
-     - ``sine_hf`` at tt.
-     - Fixed
+     - Follower current raised to 0.7 mA with a 0.6 pF hold capacitor. When the current source was lengthened to L 1 um for ``th_gain`` (review Y4) its width kept 0.47 mA at tt, and at ss_cold the follower again did not settle within the 0.85 ns track phase (24.23 dB with 2 missing codes at 190.625 MHz). The follower and its source are now 1.5 times wider, 0.70 mA at tt and 0.62 mA at ss_cold, with a 1.2 pF hold capacitor against the follower's gate charge.
+     - ``sine_hf`` at tt and at ss_cold; ``th`` at every corner.
+     - Fixed: 31.37 dB at tt and 29.14 dB at ss_cold with no missing code (``signoff sim signoff/tokavel.toml sine_hf --corner C``, extracted array), ``th_gain`` 0.9701 at ss_cold as before
    * - F5
      - A therm register without reset leaves the first code unknown.
      - Blocks ``encoder_reset``
@@ -361,7 +361,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Reset test and slack rows
      - Reset the encoder's registers and take the input delays from the measured arrival of ``therm``.
      - ``encoder_reset``, the encoder's flow.
-     - ``encoder_reset`` is met (0 unknown bits after reset). The input delays wait on the flow, in ``signoff/pending`` as ``encoder_flow_input_delays``.
+     - ``encoder_reset`` is met (0 unknown bits after reset). The flow's input delays are the period less the directed bench's 0.474 ns setup at ss_cold and the smallest hold of the ``sine_lf`` runs, 1.513 ns at ff_hot; ``encoder_flow`` meets its slack rows with them.
 
 Checked and found sound by the reviewer: the decoding of c2clk and c1eqb at both clock edges, the break-before-make of the steering at the rising edge, the regeneration time to c2clk (6 to 7 time constants at every corner), the StrongARM's window, offset, memory and kickback, the SR latch and the encoder's sampling of q, the equaliser's charge injection, the polarity and matching of the neutralisation capacitors, and the crossed ring closure.
 
@@ -403,7 +403,7 @@ The state with the reworked comparators, the replica-biased slice, the XSPICE en
      - ``th_gain`` open with a fix in hand
      - Restore the source, and count a first comparator that has not regenerated at the c2clk edge as a wrong decision.
      - ``th`` at every corner and crossing; the planted fault through ``latch_errors``.
-     - Fixed. The source is 980 um by 1 um (0.47 mA at tt, 0.40 mA at ss_cold), and ``th_gain`` is 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings. A period whose first comparator holds less than 0.1 V of the right sign at c2clk counts as a wrong decision, with tests of a period that never regenerates and one that regenerates the wrong way.
+     - Fixed. The source is 980 um by 1 um (0.47 mA at tt, 0.40 mA at ss_cold), and ``th_gain`` is 0.979, 0.970 and 0.980 at tt, ss_cold and ff_hot and at least 0.970 at the five crossings. A period whose first comparator holds less than 0.1 V of the right sign at c2clk counts as a wrong decision, with tests of a period that never regenerates and one that regenerates the wrong way. The source and the follower have since been widened together by 1.5 (1470 um and 480 um, 0.70 mA at tt) for the memory at ss_cold (review F4); every device keeps its current density, so ``th_gain`` is unchanged at every corner and crossing.
    * - Y5
      - The StrongARM's window and the equaliser pulse ran in series after the falling edge, so at ss, 1.08 V, 85 C c1eqb ended 127 ps after the next rising edge, and the first comparator kept memory of its last decision with ss transistors and bcs passives.
      - Wrong decisions at slow crossings and at 500 MS/s
@@ -443,7 +443,7 @@ Before the repairs above were signed off, the amended plan (the wider reset, the
      - Would block ``sndr_190m``
      - A smaller follower and a larger hold capacitor.
      - ``sine_hf`` at tt.
-     - Not a fault of the sources, whose hold capacitor is 0.6 pF, four times the reviewer's, against a follower of 320 um by 0.3 um, 96 um2 of gate against the reviewer's 200 um2. ``sine_hf`` on the extracted array meets ``sndr_190m`` (README, CI run).
+     - Not a fault of the sources, whose hold capacitor is 0.6 pF, four times the reviewer's, against a follower of 320 um by 0.3 um, 96 um2 of gate against the reviewer's 200 um2. ``sine_hf`` on the extracted array meets ``sndr_190m`` (README, CI run). The hold capacitor is now 1.2 pF against a 480 um by 0.3 um follower (144 um2), for the memory at ss_cold (review F4).
    * - Z3
      - At a diode current of 9.4 uA the slice's output resistance is 3.3 to 4.2 kohm, so R1/R0 is 0.8 to 1.45 against the 0.1 to 0.15 budgeted, the preamplifier network alone filters to about 0.5, and the preamplifier settles with 0.46 to 0.85 ns against the 0.4 ns budget.
      - Thins the margin of ``averaging_ratio``, DNL and INL

@@ -43,8 +43,8 @@ xq3e c1eqb e2 vdda vss sg13g2_inv_16
 
 * track and hold switches
 xa1 ta clkr clkrd vdda vss sg13g2_nand2_2
-xt1 trk ta vdda vss sg13g2_inv_16                          ; two sampling switches of 40 um, the trkb inverter and wire; sets the sampling edge
-xt2b trkb trk vdda vss sg13g2_inv_8                        ; two dummy switches of 20 um
+xt1 trk ta vdda vss sg13g2_inv_16                          ; two sampling switches of 80 um, the trkb inverter and wire; sets the sampling edge, 160 ps 90-10 % fall at ss_cold
+xt2b trkb trk vdda vss sg13g2_inv_8                        ; two dummy switches of 40 um
 
 * preamplifier reset
 * A NAND of its own, so that the 39 reset gate pairs and their wire do not slow the sampling edge

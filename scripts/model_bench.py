@@ -44,8 +44,8 @@ TRACK_LOAD = 997e-15
 # the 18.6 fF of a StrongARM's clock pin (ac runs of one cell at mid-swing, tt), plus the top
 # level's 60 fF of wire
 PHASE_LOADS = {
-    "trk": 182e-15,      # two 40 um switches
-    "trkb": 121e-15,     # two 20 um dummies
+    "trk": 364e-15,      # two 80 um switches
+    "trkb": 242e-15,     # two 40 um dummies
     "rstb": 1.49e-12,    # 39 pMOS resets of 24 um
     "rst": 3.63e-12,     # 39 nMOS resets of 60 um
     "c1trk": 536e-15,    # 39 steering switches of 8 um

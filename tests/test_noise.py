@@ -73,7 +73,8 @@ def test_post_script(tmp_path):
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["gain_dc"][0] == pytest.approx(20.0, rel=1e-3)
-    assert found["ktc_noise_uv"][0] == pytest.approx(117.5, rel=0.01)
+    # sqrt(2 k T / C) with the 1.2 pF hold capacitor at 27 C
+    assert found["ktc_noise_uv"][0] == pytest.approx(83.1, rel=0.01)
 
 
 def test_post_script_without_temperature_fails(tmp_path):

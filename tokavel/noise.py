@@ -7,8 +7,8 @@ from .thresholds import LSB
 
 BOLTZMANN = 1.380649e-23
 
-# xch of the track-and-hold, 20 um by 20 um of cmim
-HOLD_CAPACITANCE = 0.6e-12
+# xch of the track-and-hold, 28 um by 28 um of cmim
+HOLD_CAPACITANCE = 1.2e-12
 
 
 def _checked(frequency, values, name):

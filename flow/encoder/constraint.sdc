@@ -5,10 +5,12 @@ current_design encoder
 set clk_period 2.5
 
 # Thermometer timing at the encoder's clk pin
-# Smallest setup and hold of the therm_setup and therm_hold rows (sine_lf, therm_setup_ns and
-# therm_hold_ns) in the latest CI run: setup 0.820, 0.507 and 0.958 ns, hold 1.637, 1.899 and
-# 1.513 ns at tt, ss_cold and ff_hot.
-set therm_setup 0.507
+# Setup is bounded by the directed bench at ss_cold (design review F3), which holds slice 16 at its
+# clocked threshold after each full-scale sample, so its decision is the slowest the encoder sees:
+# 0.474 ns. The sine_lf runs of the therm_setup and therm_hold rows at nominal matching give setup
+# 0.820, 0.520 and 0.958 ns and hold 1.636, 1.899 and 1.513 ns at tt, ss_cold and ff_hot; the
+# directed bench's hold is 1.898 ns. The smallest of each is taken.
+set therm_setup 0.474
 set therm_hold 1.513
 
 # Clock

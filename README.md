@@ -73,7 +73,7 @@ Both configurations give the array as `build/extracted/preamp_array.merged.spice
 
 ## Encoder layout
 
-The encoder is taken through the stock OpenROAD flow with `flow/encoder/config.mk` and `flow/encoder/constraint.sdc` (`bash scripts/encoder_flow.sh`, the command bench `encoder_flow`). The clock is 2.5 ns with a 5 % derate of cells and nets both ways. The thermometer's input delays come from the transistor runs: the max delay is the period less the smallest `therm_setup` (0.507 ns at ss_cold) and the min delay the smallest `therm_hold` (1.513 ns at ff_hot), both from the CI run named above. The script runs the flow from synthesis to the final report (not the flow's own LVS, which fails as installed), then times the routed netlist with its SPEF in OpenSTA with one corner's Liberty at a time (slow 1.08 V 125 C, fast 1.32 V -40 C). A step that fails, or a report that is missing or unreadable, fails the bench.
+The encoder is taken through the stock OpenROAD flow with `flow/encoder/config.mk` and `flow/encoder/constraint.sdc` (`bash scripts/encoder_flow.sh`, the command bench `encoder_flow`). The clock is 2.5 ns with a 5 % derate of cells and nets both ways. The thermometer's input delays come from the transistor runs: the max delay is the period less the setup bound of the directed bench, 0.474 ns at ss_cold, where slice 16 is held at its clocked threshold after each full-scale sample (`make therm-directed`, extracted array, design review F3); the sine records' smallest `therm_setup` is 0.520 ns at ss_cold. The min delay is the smallest `therm_hold`, 1.513 ns at ff_hot (`sine_lf` at nominal matching). The script runs the flow from synthesis to the final report (not the flow's own LVS, which fails as installed), then times the routed netlist with its SPEF in OpenSTA with one corner's Liberty at a time (slow 1.08 V 125 C, fast 1.32 V -40 C). A step that fails, or a report that is missing or unreadable, fails the bench.
 
 | Figure | Value |
 |---|---|
@@ -113,19 +113,19 @@ These are from `make noise` on source e47c388, with the extracted array, outside
 
 A sample takes about 57 s of the command on one core (51 s of ngspice, of which 22 s is the loaded pair, and 6 s of Icarus), besides the sign-off's own set-up of the run. `model_sndr` runs it at 20 seeds at every corner and `model_sndr_typ` at tt at nominal matching; the goal `model_agreement_db` compares the latter with the transistor run's `sndr_190m`.
 
-`make model-agreement` holds the model against the transistors on a record it was not fitted to, the 9.375 MHz sine at +0.5 dBFS at nominal matching at every corner, with the `sine_lf` bench for the transistors (extracted array) and the `model` bench for the model. It writes `build/agreement/result.md`. The transistor runs were made on source 63d9ac4 with the working tree of 2f0ebc1, whose circuits and `sine_lf` deck are those of this source, and the model runs on source bd3067e, extracted array. They gave:
+`make model-agreement` holds the model against the transistors on a record it was not fitted to, the 9.375 MHz sine at +0.5 dBFS at nominal matching at every corner, with the `sine_lf` bench for the transistors (extracted array) and the `model` bench for the model. It writes `build/agreement/result.md`. Both sets of runs were made on the working tree of this release, with the track-and-hold of the 1.2 pF hold capacitor, and gave:
 
 | Corner | SNDR, transistors (dB) | SNDR, model (dB) | Model less transistors (dB) | Largest code error, transistors (LSB) | Largest code error, model (LSB) |
 |---|---|---|---|---|---|
-| tt | 28.16 | 28.36 | +0.20 | 1 | 1 |
-| ss_cold | 29.54 | 31.21 | +1.67 | 1 | 1 |
-| ff_hot | 28.04 | 28.21 | +0.17 | 1 | 1 |
+| tt | 27.08 | 28.08 | +1.00 | 1 | 1 |
+| ss_cold | 28.42 | 29.67 | +1.24 | 1 | 1 |
+| ff_hot | 26.92 | 27.95 | +1.03 | 1 | 1 |
 
-The model is within 2 dB of the transistors at every corner and gives the same largest code error. It was not at first: without the share of the held difference that the arrays' load leaves at the latch, the model gave 26.94, 27.17 and 26.99 dB, 2.4 dB under the transistors at ss_cold. At +0.5 dBFS the SNDR is set by how far the end thresholds lie beyond the peak, and reading the transistor codes against their input showed the converter's clocked thresholds spread wider than the DC ones: the step between them, referred to the input, is 25.07 mV at tt, 25.51 mV at ss_cold and 25.19 mV at ff_hot, against 24.7 to 24.8 mV in that model. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input) shows where the gain goes. The difference of the follower outputs falls from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and that of the hold nodes by 2.7 % over the same time. The likely path is the preamplifier outputs pulling the follower outputs through the input devices' gate-drain capacitance, and the followers' large gate-source capacitance carrying part of that back onto the 0.6 pF hold nodes; that run does not separate the two. The model's track-and-hold copies drive a plain 997 fF load, so the bench now also runs a held pair loaded by the averaged arrays and takes the share left at the second latch (0.977, 0.948 and 0.979 at tt, ss_cold and ff_hot). The model still lacks the memory of the previous sample that the same mechanism gives after a full-scale step (`th_memory` in `signoff/pending`), and at ss_cold its 9.375 MHz SNDR is 1.7 dB above the transistors'.
+The model is within 2 dB of the transistors at every corner and gives the same largest code error. It was not at first: without the share of the held difference that the arrays' load leaves at the latch, an earlier model gave 26.94, 27.17 and 26.99 dB, 2.4 dB under the transistors at ss_cold. At +0.5 dBFS the SNDR is set by how far the end thresholds lie beyond the peak, and reading the transistor codes against their input showed the converter's clocked thresholds spread wider than the DC ones. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input, on the release with the 0.6 pF hold capacitor) showed where the gain goes: the difference of the follower outputs fell from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and that of the hold nodes by 2.7 % over the same time. The likely path is the preamplifier outputs pulling the follower outputs through the input devices' gate-drain capacitance, and the followers' large gate-source capacitance carrying part of that back onto the hold nodes; that run does not separate the two. The model's track-and-hold copies drive a plain 997 fF load, so the bench also runs a held pair loaded by the averaged arrays and takes the share left at the second latch: 0.987, 0.971 and 0.989 at tt, ss_cold and ff_hot with the 1.2 pF hold capacitor, where the 0.6 pF one gave 0.977, 0.948 and 0.979. The model is still 1.0 to 1.2 dB above the transistors, and the clocked end thresholds still lie beyond the DC ones (`clocked_thresholds_ends` in `signoff/pending`).
 
-At 190.625 MHz the model does not see everything that limits the transistors. The transistors give 30.92 dB at tt (`make main`, source c21d252), 31.52 dB at ff_hot and 24.23 dB with 2 missing codes at ss_cold (`make sine-corners`, source 5d94cd3), all at nominal matching with the extracted array, while the model gives 31.54, 31.23 and 30.46 dB. No row asks for the transistor figure at ss_cold, but it means that the model's `model_sndr` at ss_cold is optimistic. At ss_cold the follower is still slewing up when trk falls after a large step, its gate capacitance drags the hold node along, and a sample then depends on the one before it; the directed thermometer bench shows the held difference moving for about 1.5 ns after trk falls. A model of that drag taken from a full-scale step matched ss_cold but took 4.5 to 5.5 dB too much at tt and ff_hot, and was taken back (`doc/attempts/model_memory.md`). The item stands in `signoff/pending` as `th_memory`.
+At 190.625 MHz the transistors give 31.37 dB at tt (`make main`), 29.14 dB at ss_cold and 31.77 dB at ff_hot (`make sine-corners`), each with no missing code and 1 LSB of largest error, at nominal matching with the extracted array, and the model gives 31.15, 30.91 and 30.81 dB (`signoff sim signoff/tokavel.toml model --corner tt,ss_cold,ff_hot --samples 0`); all these runs are of this release's working tree. With the 0.6 pF hold capacitor and 0.47 mA followers the transistors had given 24.23 dB with 2 missing codes at ss_cold, because the follower was still slewing up when trk fell after a large step and took its channel charge back from the floating hold node, so a sample depended on the one before it. The larger hold capacitor and follower current took most of that memory out (`doc/attempts/th_memory.md`); a model of the drag taken from a full-scale step had matched ss_cold but took 4.5 to 5.5 dB too much at tt and ff_hot (`doc/attempts/model_memory.md`). What is left shows after a full-scale step within one track phase, which the model does not hold: in the directed thermometer bench at ss_cold slice 16's clocked threshold sits 18.8 mV below mid-scale after minus full scale and 19.3 mV above it after plus full scale.
 
-The planted fault on the model row is a follower current source drawn at a tenth of its width (`tests/faults/th_source_dropped_zero.patch`): its follower rises at 0.04 V/ns and the model gives 10.7 dB at tt (source bd3067e).
+The planted fault on the model row is a follower current source drawn at a tenth of its width (`tests/faults/th_source_dropped_zero.patch`): its follower rises at 0.05 V/ns and the model gives 11.7 dB at tt (`signoff sim signoff/tokavel.toml model --corner tt --samples 0` on a copy with the patch, this release's working tree).
 
 ## Power
 

@@ -1,6 +1,6 @@
 # Corner crossings
 
-These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings (`latch` twice, with alternating and with repeated signs), outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. Every run is of the slice with the complementary reset and the array drawn with it; the `th` and `thresholds` runs are also of the ring closed through four unit resistors.
+These runs take the three short benches of the converter (`th`, `thresholds` and `latch`) to supply, temperature and passive combinations that the locked corners do not cover. Each bench ran once at each of five crossings (`latch` twice, with alternating and with repeated signs), outside CI, from the root of the working copy, with nominal matching (`--samples 0`), one core per run (`-j 1`) and a fresh output folder for each run. `th` and `thresholds` simulated the extracted preamplifier array (Magic's extraction with the fingers merged, `make extract`) and the schematics of the other blocks. `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's. The figures and verdicts in the tables are copied from what `signoff sim` printed. Every run is of the slice with the complementary reset and the array drawn with it; the `th` and `thresholds` runs are also of the ring closed through four unit resistors. All twenty runs were made again on the track-and-hold with the 1.2 pF hold capacitor, the 80 um switch and the 0.70 mA follower, whose devices scale finger for finger from the earlier ones; every figure moved by at most 0.12 % (0.042 % apart from a reset residue of 8 uV), and every verdict is the same. The `latch` bench feeds its slices from the reference replica and not through the signal path's track-and-holds, so its figures do not see the larger switch on trk; the converter benches do.
 
 | Crossing | Corner and override | What run.sp simulated |
 |---|---|---|
@@ -19,10 +19,10 @@ The bench judges th_gain, at least 0.97. Its figures are DC, so the passive corn
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
 | 1 | `signoff sim signoff/tokavel.toml th --corner ss_cold --at temp=85 --samples 0 -j 1` | gain_min=0.97263, gain_mid=0.98074, cm_v=0.67932 | th_gain met, 0.972628 |
-| 2 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | gain_min=0.97685, gain_mid=0.98062, cm_v=0.59041 | th_gain met, 0.97685 |
-| 3 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at temp=0 --samples 0 -j 1` | gain_min=0.97996, gain_mid=0.98189, cm_v=0.64306 | th_gain met, 0.979961 |
+| 2 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | gain_min=0.97685, gain_mid=0.98062, cm_v=0.5904 | th_gain met, 0.976849 |
+| 3 | `signoff sim signoff/tokavel.toml th --corner ff_hot --at temp=0 --samples 0 -j 1` | gain_min=0.97996, gain_mid=0.98188, cm_v=0.64306 | th_gain met, 0.97996 |
 | 4 | `signoff sim doc/crossings.toml th --corner ss_bcs --samples 0 -j 1` | gain_min=0.9701, gain_mid=0.97981, cm_v=0.72023 | th_gain met, 0.970098 |
-| 5 | `signoff sim doc/crossings.toml th --corner ff_wcs --samples 0 -j 1` | gain_min=0.97993, gain_mid=0.98216, cm_v=0.59928 | th_gain met, 0.979927 |
+| 5 | `signoff sim doc/crossings.toml th --corner ff_wcs --samples 0 -j 1` | gain_min=0.97993, gain_mid=0.98216, cm_v=0.59928 | th_gain met, 0.979925 |
 
 ## Thresholds
 
@@ -30,11 +30,11 @@ The bench judges threshold_inl_nominal (from -0.1 to 0.1 LSB), threshold_slope_f
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.0014427..0.0072977, inl_lsb=-0.0094136..0.0094136, sigma_ratio=2.5236, avg_sigma_mv=0.17218, raw_sigma_mv=0.068227, shift1_lsb=0.12055, shift31_lsb=-0.12055, slope1_ratio=0.99607, slope31_ratio=0.99607, step_mv=24.799, gain_error_pct=-0.80364, diode_ua=8.4845..9.8218, comp1_diode_ua=2.2659..2.5148 | threshold_inl_nominal met, 0.00941356. threshold_slope_first met, 0.99607. threshold_slope_last met, 0.99607. preamp_diode_current met, 8.48452 |
-| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0011022..0.00047282, inl_lsb=-0.001147..0.001147, sigma_ratio=0.18217, avg_sigma_mv=0.017983, raw_sigma_mv=0.098714, shift1_lsb=0.1943, shift31_lsb=-0.1943, slope1_ratio=1.0217, slope31_ratio=1.0217, step_mv=24.676, gain_error_pct=-1.2954, diode_ua=9.6601..11.187, comp1_diode_ua=4.1851..4.3655 | threshold_inl_nominal met, 0.00114697. threshold_slope_first met, 1.02167. threshold_slope_last met, 1.02167. preamp_diode_current met, 11.1865 |
-| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0076752..0.0012425, inl_lsb=-0.011606..0.011606, sigma_ratio=16.613, avg_sigma_mv=0.16108, raw_sigma_mv=0.009696, shift1_lsb=0.24727, shift31_lsb=-0.24727, slope1_ratio=1.0014, slope31_ratio=1.0014, step_mv=24.588, gain_error_pct=-1.6485, diode_ua=9.275..9.6342, comp1_diode_ua=3.0054..3.1592 | threshold_inl_nominal met, 0.0116062. threshold_slope_first met, 1.00138. threshold_slope_last met, 1.00138. preamp_diode_current met, 9.63424 |
-| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0034727..0.0068366, inl_lsb=-0.0068366..0.0068366, sigma_ratio=0.25824, avg_sigma_mv=0.049956, raw_sigma_mv=0.19344, shift1_lsb=0.10079, shift31_lsb=-0.10079, slope1_ratio=0.94832, slope31_ratio=0.94832, step_mv=24.832, gain_error_pct=-0.6719, diode_ua=7.6185..7.8711, comp1_diode_ua=0.76581..0.92255 | threshold_inl_nominal met, 0.0068366. threshold_slope_first met, 0.94832. threshold_slope_last met, 0.94832. preamp_diode_current met, 7.61848 |
-| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0027008..0.00052634, inl_lsb=-0.0052342..0.0052342, sigma_ratio=0.61048, avg_sigma_mv=0.083616, raw_sigma_mv=0.13697, shift1_lsb=0.26985, shift31_lsb=-0.26985, slope1_ratio=1.0259, slope31_ratio=1.0259, step_mv=24.55, gain_error_pct=-1.799, diode_ua=10.566..11.739, comp1_diode_ua=5.1951..5.3699 | threshold_inl_nominal met, 0.00523419. threshold_slope_first met, 1.02594. threshold_slope_last met, 1.02594. preamp_diode_current met, 11.7386 |
+| 1 | `signoff sim signoff/tokavel.toml thresholds --corner ss_cold --at temp=85 --samples 0 -j 1` | dnl_lsb=-0.0014427..0.0072976, inl_lsb=-0.0094135..0.0094135, sigma_ratio=2.5236, avg_sigma_mv=0.17218, raw_sigma_mv=0.068225, shift1_lsb=0.12055, shift31_lsb=-0.12055, slope1_ratio=0.99607, slope31_ratio=0.99607, step_mv=24.799, gain_error_pct=-0.80365, diode_ua=8.4845..9.8218, comp1_diode_ua=2.2659..2.5148 | threshold_inl_nominal met, 0.00941347. threshold_slope_first met, 0.99607. threshold_slope_last met, 0.99607. preamp_diode_current met, 8.48452 |
+| 2 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at vdd=1.08 --samples 0 -j 1` | dnl_lsb=-0.0011021..0.00047286, inl_lsb=-0.0011472..0.0011472, sigma_ratio=0.1822, avg_sigma_mv=0.017985, raw_sigma_mv=0.098713, shift1_lsb=0.1943, shift31_lsb=-0.1943, slope1_ratio=1.0217, slope31_ratio=1.0217, step_mv=24.676, gain_error_pct=-1.2953, diode_ua=9.66..11.187, comp1_diode_ua=4.1851..4.3655 | threshold_inl_nominal met, 0.00114716. threshold_slope_first met, 1.02167. threshold_slope_last met, 1.02167. preamp_diode_current met, 11.1865 |
+| 3 | `signoff sim signoff/tokavel.toml thresholds --corner ff_hot --at temp=0 --samples 0 -j 1` | dnl_lsb=-0.0076751..0.0012426, inl_lsb=-0.011606..0.011606, sigma_ratio=16.606, avg_sigma_mv=0.16108, raw_sigma_mv=0.0096997, shift1_lsb=0.24726, shift31_lsb=-0.24726, slope1_ratio=1.0014, slope31_ratio=1.0014, step_mv=24.588, gain_error_pct=-1.6484, diode_ua=9.275..9.6342, comp1_diode_ua=3.0054..3.1592 | threshold_inl_nominal met, -0.0116061. threshold_slope_first met, 1.00138. threshold_slope_last met, 1.00138. preamp_diode_current met, 9.63423 |
+| 4 | `signoff sim doc/crossings.toml thresholds --corner ss_bcs --samples 0 -j 1` | dnl_lsb=-0.0034728..0.0068365, inl_lsb=-0.0068365..0.0068365, sigma_ratio=0.25824, avg_sigma_mv=0.049955, raw_sigma_mv=0.19344, shift1_lsb=0.10079, shift31_lsb=-0.10079, slope1_ratio=0.94832, slope31_ratio=0.94832, step_mv=24.832, gain_error_pct=-0.67191, diode_ua=7.6185..7.8711, comp1_diode_ua=0.76581..0.92255 | threshold_inl_nominal met, 0.00683654. threshold_slope_first met, 0.94832. threshold_slope_last met, 0.94832. preamp_diode_current met, 7.61847 |
+| 5 | `signoff sim doc/crossings.toml thresholds --corner ff_wcs --samples 0 -j 1` | dnl_lsb=-0.0027006..0.00052629, inl_lsb=-0.0052338..0.0052338, sigma_ratio=0.61046, avg_sigma_mv=0.083607, raw_sigma_mv=0.13696, shift1_lsb=0.26983, shift31_lsb=-0.26983, slope1_ratio=1.0259, slope31_ratio=1.0259, step_mv=24.55, gain_error_pct=-1.7989, diode_ua=10.566..11.739, comp1_diode_ua=5.1951..5.3699 | threshold_inl_nominal met, 0.0052338. threshold_slope_first met, 1.02594. threshold_slope_last met, 1.02594. preamp_diode_current met, 11.7386 |
 
 ## Comparator latch
 
@@ -42,16 +42,16 @@ The bench judges latch_errors (at most 0), latch_equal (at most 100 ps), latch_s
 
 | Crossing | Command | Figures | Verdict |
 |---|---|---|---|
-| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.41506, regeneration_ps=667.35, regeneration_tau_ps=221.68, errors=0, equal_ps=90, reset_residue_mv=0.025538, track_window_ps=563.93 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.415062. latch_track_window met, 563.932. preamp_reset_residue met, 0.0255383 |
-| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.37781, regeneration_ps=815.43, regeneration_tau_ps=216.03, errors=0, equal_ps=55, reset_residue_mv=0.10666, track_window_ps=786.61 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.377805. latch_track_window met, 786.606. preamp_reset_residue met, 0.106664 |
-| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=504.63, regeneration_tau_ps=156.13, errors=0, equal_ps=40, reset_residue_mv=0.036854, track_window_ps=937.41 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.501782. latch_track_window met, 937.407. preamp_reset_residue met, 0.0368543 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.3883, regeneration_ps=594.63, regeneration_tau_ps=201.73, errors=0, equal_ps=95, reset_residue_mv=1.019, track_window_ps=588.41 | latch_errors met, 0. latch_equal met, 95. latch_swing met, 0.388303. latch_track_window met, 588.406. preamp_reset_residue met, 1.01902 |
-| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50097, regeneration_ps=587.52, regeneration_tau_ps=182.07, errors=0, equal_ps=40, reset_residue_mv=0.0080811, track_window_ps=909.69 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.500971. latch_track_window met, 909.69. preamp_reset_residue met, 0.00808112 |
-| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39567, regeneration_ps=801.08, regeneration_tau_ps=232.66, errors=0, equal_ps=90, reset_residue_mv=0.18702, track_window_ps=563.94 | latch_repeat_errors met, 0 |
-| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.3059, regeneration_ps=939.46, regeneration_tau_ps=213.81, errors=0, equal_ps=55, reset_residue_mv=0.03538, track_window_ps=786.61 | latch_repeat_errors met, 0 |
-| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=497.39, regeneration_tau_ps=155.51, errors=0, equal_ps=40, reset_residue_mv=0.035196, track_window_ps=937.35 | latch_repeat_errors met, 0 |
-| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39443, regeneration_ps=543.23, regeneration_tau_ps=194.27, errors=0, equal_ps=95, reset_residue_mv=1.0068, track_window_ps=588.41 | latch_repeat_errors met, 0 |
-| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50097, regeneration_ps=589.76, regeneration_tau_ps=182.08, errors=0, equal_ps=40, reset_residue_mv=0.040998, track_window_ps=909.63 | latch_repeat_errors met, 0 |
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.41506, regeneration_ps=667.34, regeneration_tau_ps=221.68, errors=0, equal_ps=90, reset_residue_mv=0.025537, track_window_ps=563.93 | latch_errors met, 0. latch_equal met, 90. latch_swing met, 0.415064. latch_track_window met, 563.932. preamp_reset_residue met, 0.0255373 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.3778, regeneration_ps=815.43, regeneration_tau_ps=216.03, errors=0, equal_ps=55, reset_residue_mv=0.10667, track_window_ps=786.61 | latch_errors met, 0. latch_equal met, 55. latch_swing met, 0.377803. latch_track_window met, 786.606. preamp_reset_residue met, 0.106668 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=504.64, regeneration_tau_ps=156.13, errors=0, equal_ps=40, reset_residue_mv=0.036855, track_window_ps=937.41 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.501777. latch_track_window met, 937.407. preamp_reset_residue met, 0.0368555 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.3883, regeneration_ps=594.64, regeneration_tau_ps=201.73, errors=0, equal_ps=95, reset_residue_mv=1.0188, track_window_ps=588.41 | latch_errors met, 0. latch_equal met, 95. latch_swing met, 0.3883. latch_track_window met, 588.406. preamp_reset_residue met, 1.01882 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=0 --samples 0 -j 1` | strobe_swing_v=0.50096, regeneration_ps=587.54, regeneration_tau_ps=182.07, errors=0, equal_ps=40, reset_residue_mv=0.0080716, track_window_ps=909.69 | latch_errors met, 0. latch_equal met, 40. latch_swing met, 0.500961. latch_track_window met, 909.69. preamp_reset_residue met, 0.00807163 |
+| 1 | `signoff sim signoff/tokavel.toml latch --corner ss_cold --at temp=85 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39567, regeneration_ps=801.08, regeneration_tau_ps=232.65, errors=0, equal_ps=90, reset_residue_mv=0.18701, track_window_ps=563.94 | latch_repeat_errors met, 0 |
+| 2 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at vdd=1.08 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.3059, regeneration_ps=939.46, regeneration_tau_ps=213.81, errors=0, equal_ps=55, reset_residue_mv=0.035371, track_window_ps=786.61 | latch_repeat_errors met, 0 |
+| 3 | `signoff sim signoff/tokavel.toml latch --corner ff_hot --at temp=0 --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50178, regeneration_ps=497.38, regeneration_tau_ps=155.51, errors=0, equal_ps=40, reset_residue_mv=0.035197, track_window_ps=937.35 | latch_repeat_errors met, 0 |
+| 4 | `signoff sim doc/crossings.toml latch --corner ss_bcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.39443, regeneration_ps=543.24, regeneration_tau_ps=194.27, errors=0, equal_ps=95, reset_residue_mv=1.0066, track_window_ps=588.41 | latch_repeat_errors met, 0 |
+| 5 | `signoff sim doc/crossings.toml latch --corner ff_wcs --at repeat=1 --samples 0 -j 1` | strobe_swing_v=0.50096, regeneration_ps=589.78, regeneration_tau_ps=182.08, errors=0, equal_ps=40, reset_residue_mv=0.041009, track_window_ps=909.63 | latch_repeat_errors met, 0 |
 
 ## Findings
 

@@ -194,8 +194,12 @@ The model bench first took the follower's slew rate as the fastest change over 2
 
 ## Held difference shrinks during hold
 
-Reading the 9.375 MHz record's codes against its input showed the converter's clocked thresholds spread wider than the DC ones: the step between them, referred to the input, is 25.07 mV at tt, 25.51 mV at ss_cold and 25.19 mV at ff_hot, where the DC thresholds and the model give 24.7 to 24.9 mV (`sine_lf` of `make model-agreement`, extracted array). At ss_cold thresholds 1 and 31 sit near -387 and +387 mV. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input) showed where the gain goes: thp - thn falls from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and the hold nodes lose 2.7 % of their difference over the same time. The likely path is the preamplifier outputs, which move after the hold, pulling the follower outputs through the input devices' gate-drain capacitance, and the follower's large gate-source capacitance carrying part of that back onto the 0.6 pF hold node; the run does not separate the two. With alternating full-scale samples, the follower is still slewing up when the next latch comes, and the held difference overshoots by up to 20 %. The directed thermometer bench shows the same at ss_cold: for a -16 mV input after -400 mV the held difference goes from -65 mV when trk falls to +55 mV, so slice 16's clocked threshold sits about 18.5 mV towards the previous sample. All converter rows are met with this loss, but it takes up to half an LSB of the code-error margin at full scale at ss_cold. A larger hold capacitor or a follower whose gate-source capacitance is bootstrapped would reduce it. The model now takes the share of the held difference left at the latch from a held pair loaded by the averaged arrays (0.977, 0.948 and 0.979 of the unloaded copies' at tt, ss_cold and ff_hot at a constant input), which brings its 9.375 MHz SNDR within 2 dB of the transistors' at every corner; the memory of the previous sample is not in it. The same memory costs the 190.625 MHz record at ss_cold 6.7 dB against tt: 24.23 dB with 2 missing codes (`make sine-corners`, source 5d94cd3, extracted array), where no row asks for it. The circuit is not changed yet, and the item stands in `signoff/pending` as `th_memory`.
+Reading the 9.375 MHz record's codes against its input showed the converter's clocked thresholds spread wider than the DC ones: the step between them, referred to the input, is 25.07 mV at tt, 25.51 mV at ss_cold and 25.19 mV at ff_hot, where the DC thresholds and the model give 24.7 to 24.9 mV (`sine_lf` of `make model-agreement`, extracted array). At ss_cold thresholds 1 and 31 sit near -387 and +387 mV. A converter run at a constant 0.3 V input at ss_cold (a copy of the `power` deck with a DC input) showed where the gain goes: thp - thn falls from 0.987 of the input when trk falls to 0.935 when c1ltch rises 1.35 ns later, and the hold nodes lose 2.7 % of their difference over the same time. The likely path is the preamplifier outputs, which move after the hold, pulling the follower outputs through the input devices' gate-drain capacitance, and the follower's large gate-source capacitance carrying part of that back onto the 0.6 pF hold node; the run does not separate the two. With alternating full-scale samples, the follower is still slewing up when the next latch comes, and the held difference overshoots by up to 20 %. The directed thermometer bench shows the same at ss_cold: for a -16 mV input after -400 mV the held difference goes from -65 mV when trk falls to +55 mV, so slice 16's clocked threshold sits about 18.5 mV towards the previous sample. All converter rows are met with this loss, but it takes up to half an LSB of the code-error margin at full scale at ss_cold. A larger hold capacitor or a follower whose gate-source capacitance is bootstrapped would reduce it. The model now takes the share of the held difference left at the latch from a held pair loaded by the averaged arrays (0.977, 0.948 and 0.979 of the unloaded copies' at tt, ss_cold and ff_hot at a constant input), which brings its 9.375 MHz SNDR within 2 dB of the transistors' at every corner; the memory of the previous sample is not in it. The same memory costs the 190.625 MHz record at ss_cold 6.7 dB against tt: 24.23 dB with 2 missing codes (`make sine-corners`, source 5d94cd3, extracted array), where no row asks for it. The memory is now reduced by the larger hold capacitor and follower current of the next entry, and the shrinking held difference stands in `signoff/pending` as `clocked_thresholds_ends`.
 
 ## Model bench's comparator gain swamped by mismatch
 
 The model bench measured the first comparator's gain at the c2clk edge on two copies driven at plus and minus 0.1 mV. In the first whole CI run with the model rows, 40 of the 60 mismatch samples gave no figure: the copies carry their sample's offset (2.2 mV sigma), both regenerated the same way (0.737 and 0.762 V at tt, sample 3), and the bench stopped, as it must when the swings do not follow the input's sign. The copies are now written from the netlist's own `comp1` with `mm_ok=0` on each kit device, so they run at nominal matching inside the sample, while every other device of the sample keeps its mismatch. The gain only refers the StrongARM's offset to the input, where it is a few microvolts. Six samples at each corner then gave 29.55 to 31.36 dB (`signoff sim signoff/tokavel.toml model --corner tt,ss_cold,ff_hot --samples 6`, source e47c388).
+
+## Held signal remembers the previous sample
+
+At ss_cold the 190.625 MHz record gave 24.23 dB with 2 missing codes and 2 LSB of largest error (`make sine-corners`, source 5d94cd3, extracted array), 6.7 dB under tt. After a large upward step the pMOS follower is cut off while its current source slews the output up into the averaged arrays' 1 pF; the 0.85 ns track phase at ss_cold ends before it settles, and as its channel forms again in hold it takes its charge from the floating 0.6 pF hold node, which moves in the step's direction. The hold capacitor is now 1.2 pF with an 80 um switch and 40 um dummy, and the follower and its current source are 1.5 times wider (480 um and 1470 um, 0.70 mA at tt, the architecture's budget), so every device keeps its current density and the DC gain and level are unchanged. The same record at ss_cold now gives 29.14 dB, no missing code and 1 LSB (`signoff sim signoff/tokavel.toml sine_hf --corner ss_cold`, extracted array); the attempts are in the track-and-hold memory record. A full-scale step inside one track phase still leaves its mark: in the directed thermometer bench at ss_cold the held difference moves by about 46 mV in hold after a 400 mV step, and slice 16's clocked threshold sits 18.8 mV below mid-scale after minus full scale and 19.3 mV above it after plus full scale.
