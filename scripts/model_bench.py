@@ -501,7 +501,7 @@ def main(post):
         sv_parameters(parameters, "scripts/model_bench.py"))
     for prefix, record in (("", HIGH_SINE), ("lf_", LOW_SINE)):
         figures = convert(bench.folder, record["fin"], record["amplitude"],
-                          f"codes{prefix.rstrip('_')}.txt")
+                          f"codes{prefix.rstrip('_')}.txt", sample_delay=parameters["trk_delay"])
         post.progress(f"{record['fin'] / 1e6:g} MHz: {figures['codes'].size} codes, signal in "
                       f"bin {figures['signal_bin']}")
         for name in ("sndr_db", "enob", "max_error_lsb"):

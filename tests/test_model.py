@@ -327,6 +327,18 @@ def test_model_errors_use_the_latency():
     assert np.abs(late).max() >= 1
 
 
+def test_model_errors_take_the_sampling_delay():
+    # a 190.625 MHz record at 0.378 V peak moves up to 5.4 LSB in the 300 ps sampling delay
+    edges = PERIOD * np.arange(10, 138)
+    fin, amplitude, delay = 190.625e6, 0.37762, 0.3e-9
+    codes = ideal_code(amplitude * np.sin(2 * np.pi * fin * (edges - LATENCY * PERIOD + delay)))
+    record = {"edges": edges, "codes": codes}
+    assert np.all(model_errors(record, fin, amplitude, PERIOD, LATENCY, 128, delay)["errors"] == 0)
+    assert np.abs(model_errors(record, fin, amplitude, PERIOD, LATENCY, 128)["errors"]).max() >= 2
+    early = model_errors(record, fin, amplitude, PERIOD, LATENCY, 128, -delay)["errors"]
+    assert np.abs(early).max() >= 4
+
+
 def icarus():
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"

@@ -365,15 +365,20 @@ def read_model_codes(path, count):
     return {"edges": edges, "codes": codes.astype(int)}
 
 
-def model_errors(record, fin, amplitude, period, latency, count):
-    """Last count codes, with the ideal code of the input latency periods before each edge."""
+def model_errors(record, fin, amplitude, period, latency, count, sample_delay=0.0):
+    """Last count codes, with the ideal code of the input at each code's sampling instant.
+
+    The model registers a code on the clock's rising edge, latency periods after the falling
+    edge that starts its sample, and it samples sample_delay (its trk delay) after that falling
+    edge.
+    """
     edges = record["edges"][-count:]
     codes = record["codes"][-count:]
     if edges.size < count:
         raise MeasureError(f"{edges.size} codes, {count} needed")
     if np.any(np.abs(np.diff(edges) - period) > 1e-3 * period):
         raise MeasureError("register edges are not one period apart")
-    vd = amplitude * np.sin(2.0 * np.pi * fin * (edges - latency * period))
+    vd = amplitude * np.sin(2.0 * np.pi * fin * (edges - latency * period + sample_delay))
     reference = ideal_code(vd)
     return {"codes": codes, "reference": reference, "errors": codes - reference}
 
@@ -401,10 +406,13 @@ def simulate(folder, fin, amplitude, codes_name, count=RECORD):
     return read_model_codes(codes, count)
 
 
-def convert(folder, fin, amplitude, codes_name, count=RECORD):
-    """SNDR, ENOB and largest code error of one sine record through the model."""
+def convert(folder, fin, amplitude, codes_name, count=RECORD, sample_delay=0.0):
+    """SNDR, ENOB and largest code error of one sine record through the model.
+
+    The code error is taken against the input sample_delay after each sampling clock edge.
+    """
     record = simulate(folder, fin, amplitude, codes_name, count)
-    errors = model_errors(record, fin, amplitude, PERIOD, LATENCY, count)
+    errors = model_errors(record, fin, amplitude, PERIOD, LATENCY, count, sample_delay)
     figures = dynamic_figures(errors["codes"])
     figures.update(errors)
     figures["max_error_lsb"] = int(np.abs(errors["errors"]).max())

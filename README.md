@@ -26,8 +26,8 @@ Every converter figure below is from the whole `bash .ci/run` of source e47c388 
 
 | Row | Limit | Figure | Corners | Source | Bench |
 |---|---|---|---|---|---|
-| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 30.9 dB | tt | extracted array | `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 22.4 mW | tt | extracted array | `sine_hf` |
+| SNDR, 190.625 MHz at -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.4 dB | tt | extracted array | `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 23.0 mW | tt | extracted array | `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 at every corner | tt, ss_cold, ff_hot | extracted array | `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB at tt, 1 LSB at ss_cold, 1 LSB at ff_hot | tt, ss_cold, ff_hot | extracted array | `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 of 16 at tt, 0 of 16 at ss_cold, 0 of 16 at ff_hot | tt, ss_cold, ff_hot | extracted array | `overdrive` |
@@ -43,13 +43,13 @@ Every converter figure below is from the whole `bash .ci/run` of source e47c388 
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures, at least 1000 vectors | 0 failures in 2224 vectors, RTL and gates | | RTL | `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | RTL | `encoder_reset` |
 | Encoder routing violations (`encoder_route`) | 0 | 0 | slow and fast Liberty | OpenROAD flow | `encoder_flow` |
-| Encoder setup and hold slack (`encoder_setup_slow`, `encoder_hold_slow`, `encoder_setup_fast`, `encoder_hold_fast`) | at least 0 ns | setup 0.370 ns slow, 0.536 ns fast; hold 0.638 ns slow, 0.267 ns fast | slow and fast Liberty | OpenROAD flow | `encoder_flow` |
-| Model SNDR, 190.625 MHz, 20 seeds (`model_sndr`) | at least 25 dB | 30.67 to 31.46 dB at tt, 29.55 to 30.73 dB at ss_cold, 30.18 to 31.35 dB at ff_hot | tt, ss_cold, ff_hot | model | `model` |
-| Model SNDR, stretch (`model_sndr_stretch`) | at least 28 dB | 29.55 dB at the worst seed (ss_cold) | tt, ss_cold, ff_hot | model | `model` |
-| Model SNDR at nominal matching (`model_sndr_typ`) | at least 25 dB | 31.54 dB | tt | model | `model` |
-| Model against transistors (goal `model_agreement_db`) | at most 2 dB | 0.62 dB | tt | model and extracted array | `model`, `sine_hf` |
+| Encoder setup and hold slack (`encoder_setup_slow`, `encoder_hold_slow`, `encoder_setup_fast`, `encoder_hold_fast`) | at least 0 ns | setup 0.370 ns slow, 0.503 ns fast; hold 0.638 ns slow, 0.267 ns fast | slow and fast Liberty | OpenROAD flow | `encoder_flow` |
+| Model SNDR, 190.625 MHz, 20 seeds (`model_sndr`) | at least 25 dB | 30.46 to 31.44 dB at tt, 30.46 to 31.28 dB at ss_cold, 30.03 to 31.28 dB at ff_hot | tt, ss_cold, ff_hot | model | `model` |
+| Model SNDR, stretch (`model_sndr_stretch`) | at least 28 dB | 30.03 dB at the worst seed (ff_hot) | tt, ss_cold, ff_hot | model | `model` |
+| Model SNDR at nominal matching (`model_sndr_typ`) | at least 25 dB | 31.15 dB | tt | model | `model` |
+| Model against transistors (goal `model_agreement_db`) | at most 2 dB | 0.22 dB | tt | model and extracted array | `model`, `sine_hf` |
 
-The other project rows of `signoff/tokavel.toml` are met at every corner in the same run: the nominal threshold INL (within 0.007 LSB), the end slopes (0.950 to 1.021), the preamplifier's diode current at the crossings (8.05 to 11.50 uA), the latch rows at alternating signs (no wrong decision, q and qb equal for at most 95 ps, a swing of at least 0.42 V at the c2clk edge) and the thermometer's setup and hold to the encoder clock (at least 0.52 ns and 1.51 ns). The 9.375 MHz records give 28.2 dB at tt, 29.5 dB at ss_cold and 28.0 dB at ff_hot of SNDR.
+The other project rows of `signoff/tokavel.toml` are met at every corner in the same run: the nominal threshold INL (within 0.007 LSB), the end slopes (0.950 to 1.021), the preamplifier's diode current at the crossings (8.05 to 11.50 uA), the latch rows at alternating signs (no wrong decision, q and qb equal for at most 95 ps, a swing of at least 0.42 V at the c2clk edge) and the thermometer's setup and hold to the encoder clock (at least 0.52 ns and 1.51 ns). The 9.375 MHz records give 27.1 dB at tt, 28.4 dB at ss_cold and 26.9 dB at ff_hot of SNDR. That is 1.1 dB under the release with the 0.6 pF hold capacitor (28.2, 29.5 and 28.0 dB): at +0.5 dBFS the input overloads the converter, and the SNDR is set by how far the end thresholds lie beyond its peak. With less of the held difference lost in hold, the clocked end thresholds moved in towards the DC ones, at ss_cold from about 13 mV beyond them to 1 to 10 mV (bracketed from the codes), so more samples clip.
 
 The rows that are missed stand in `signoff/pending` with their reasons and best figures. The preamplifier's outputs are reset by two switches: the 24 um pMOS on rstb and a 60 um nMOS on a phase rst of its own, whose fall the clock generator matches to rstb's rise within 13 ps. At ss_cold the outputs sit near 0.55 V, where the pMOS alone has little gate drive, and the nMOS conducts best just where the pMOS is weakest. The pMOS alone left 10.1 mV of a full-scale step and lost 3 of 10 repeated-sign decisions at ss_cold and at ff_hot; the pair leaves 0.87 mV and loses none (`doc/attempts/reset.md`, four attempts). Each averaging ring is closed with crossed polarity; the preamplifier's ring closes through four unit resistors in series, because its far end brings round a saturated slice where a real neighbour would still be partly linear. One unit pushed slices 1 and 31 out by 1.7 mV at nominal matching, half of the averaged array's spread, and four leave under 0.2 mV at every corner.
 
@@ -88,7 +88,7 @@ These figures are from the `encoder_flow` bench of the CI run named above. Run a
 
 ## Noise
 
-`make noise` estimates the front end's input-referred noise at slice 16 from `.noise`, with the clock held in track and slice 16 at its threshold. It integrates the output noise of the first comparator from 1 kHz to 100 GHz, divides it by the chain's DC gain, and adds the sampled kT/C of the two 0.6 pF hold capacitors. It is an estimate: the clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise.
+`make noise` estimates the front end's input-referred noise at slice 16 from `.noise`, with the clock held in track and slice 16 at its threshold. It integrates the output noise of the first comparator from 1 kHz to 100 GHz, divides it by the chain's DC gain, and adds the sampled kT/C of the two 1.2 pF hold capacitors. It is an estimate: the clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise.
 
 | Corner | Chain DC gain | Bandwidth | Chain noise | kT/C | Total, input-referred |
 |---|---|---|---|---|---|
@@ -133,16 +133,16 @@ The planted fault on the model row is a follower current source drawn at a tenth
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track-and-holds | 1.16 mW | 0.89 mW | 1.45 mW |
+| Track-and-holds | 1.73 mW | 1.33 mW | 2.17 mW |
 | Bias | 0.46 mW | 0.37 mW | 0.56 mW |
 | Ladder | 0.24 mW | 0.22 mW | 0.26 mW |
-| Preamplifier array | 7.45 mW | 6.33 mW | 8.63 mW |
-| First-comparator array | 7.73 mW | 5.56 mW | 10.16 mW |
-| StrongARM array | 0.98 mW | 0.67 mW | 1.40 mW |
-| Clock generator | 4.68 mW | 3.64 mW | 6.02 mW |
-| Total | 22.69 mW | 17.69 mW | 28.49 mW |
+| Preamplifier array | 7.45 mW | 6.35 mW | 8.63 mW |
+| First-comparator array | 7.73 mW | 5.57 mW | 10.16 mW |
+| StrongARM array | 0.98 mW | 0.69 mW | 1.40 mW |
+| Clock generator | 4.76 mW | 3.70 mW | 6.13 mW |
+| Total | 23.35 mW | 18.23 mW | 29.32 mW |
 
-These are from `make power` on source 2f0ebc1, extracted array, outside CI (2.3 minutes a corner).
+These are from `make power` on source cd42706, extracted array, outside CI. The track-and-holds draw 0.57 mW more at tt than with the 0.47 mA followers of the earlier release, and the clock generator 0.08 mW more for the larger sampling switches on trk.
 
 ## Stability
 
@@ -170,7 +170,7 @@ Both first install the Python packages of `requirements.txt` with pip and write 
 
 `make power` runs the power bench at every corner, `make model-agreement` compares the model with the transistors at 9.375 MHz at every corner (about 95 CPU-minutes, most of it the three `sine_lf` runs), and `scripts/plot_datasheet.py` draws the datasheet's plots from those runs and a whole sign-off run (see the datasheet's last section).
 
-`make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. It was not run on this source.
+`make sine-corners` runs the 190.625 MHz sine at ss_cold and ff_hot, outside CI, where no row asks for it. On source cd42706 it gave 29.14 dB at ss_cold and 31.77 dB at ff_hot, each with no missing code and 1 LSB of largest error. `make therm-directed` runs the directed thermometer bench at ss_cold (about 8 minutes on one core) and prints its setup and hold bounds.
 
 ## Reference and bench settings
 
@@ -180,7 +180,7 @@ The benches follow that rule in `benches/reference.inc`: a `th` cell in track, w
 
 ## Clock phases
 
-The clock generator derives every phase from `clk`. The track-and-holds sample at the falling edge, and the preamplifiers then amplify until the next rising edge, where the first comparators latch. The StrongARMs decide after the falling edge on what the first comparators hold, and then the first comparators' outputs are joined by the equaliser and track their preamplifiers again. The encoder registers `therm` at the rising edge. The times below are 50 % points after the start of the clock source's 50 ps edge, read from the `latch` runs at each corner at 400 MS/s of the CI run of source 466eb2b, whose clock generator is that of this release. rst's edges lie within 10 ps of rstb's.
+The clock generator derives every phase from `clk`. The track-and-holds sample at the falling edge, and the preamplifiers then amplify until the next rising edge, where the first comparators latch. The StrongARMs decide after the falling edge on what the first comparators hold, and then the first comparators' outputs are joined by the equaliser and track their preamplifiers again. The encoder registers `therm` at the rising edge. The times below are 50 % points after the start of the clock source's 50 ps edge, read from the `latch` runs at each corner at 400 MS/s of the CI run of source 466eb2b, whose clock generator is that of this release. rst's edges lie within 10 ps of rstb's. The `latch` bench does not load trk with the track-and-holds' switches; in the converter benches, with the two 80 um switches on it, trk falls at 0.27, 0.40 and 0.20 ns and rises at 0.52, 0.78 and 0.39 ns (`sine_hf` at nominal matching, source cd42706).
 
 | Phase | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

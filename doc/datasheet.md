@@ -44,12 +44,14 @@ encclk   _________/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾�
 
 | Phase, 50 % point after the clock source's edge | Edge | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| trk falls (sampling instant) | falling | 0.27 ns | 0.39 ns | 0.20 ns |
+| trk falls (sampling instant) | falling | 0.27 ns | 0.40 ns | 0.20 ns |
 | c2clk rises (StrongARMs decide) | falling | 0.32 ns | 0.49 ns | 0.24 ns |
 | c1ltch rises (first comparators latch) | rising | 0.33 ns | 0.50 ns | 0.25 ns |
-| trk rises (track-and-holds track) | rising | 0.52 ns | 0.78 ns | 0.40 ns |
+| trk rises (track-and-holds track) | rising | 0.52 ns | 0.78 ns | 0.39 ns |
 
-These are from the `latch` runs at 400 MS/s of the CI run of source 466eb2b, whose clock generator is that of this release. The thermometer bits settle at least 0.52 ns before the `encclk` edge that registers them and hold at least 1.51 ns after it (`sine_lf` at every corner, CI run, extracted array). After a full-scale sample a decision near a threshold can come later than in a sine record, so the encoder's constraints take the 0.507 ns of an earlier run, and a directed bound is still open.
+The trk edges are from the `sine_hf` runs at nominal matching, with the two track-and-holds' 80 um switches on trk (`make main` and `make sine-corners`, source cd42706, extracted array); the other phases are from the `latch` runs at 400 MS/s of the CI run of source 466eb2b, whose clock generator drives the same phases. The track phase is 0.87 ns at ss_cold, 1.00 ns at tt and 1.06 ns at ff_hot.
+
+The thermometer bits settle at least 0.52 ns before the `encclk` edge that registers them and hold at least 1.51 ns after it in the 9.375 MHz records (`sine_lf` at every corner, nominal matching, extracted array). A decision near a threshold after a full-scale sample comes later: the directed bench at ss_cold, which holds slice 16 at its clocked threshold after each full-scale sample, bounds the setup at 0.474 ns and the hold at 1.898 ns (`make therm-directed`, source cd42706, extracted array), and the encoder's constraints take that setup.
 
 ## Reference and common mode
 
@@ -57,22 +59,22 @@ Each preamplifier pair compares one side of the held signal with one tap, so the
 
 ## Power
 
-The converter draws 22.7 mW at tt, 17.7 mW at ss_cold and 28.5 mW at ff_hot while converting the 190.625 MHz sine, the ladder included and the encoder's logic and the reference replica left out.
+The converter draws 23.4 mW at tt, 18.2 mW at ss_cold and 29.3 mW at ff_hot while converting the 190.625 MHz sine, the ladder included and the encoder's logic and the reference replica left out.
 
 | Block | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Track-and-holds (two) | 1.16 mW | 0.89 mW | 1.45 mW |
+| Track-and-holds (two) | 1.73 mW | 1.33 mW | 2.17 mW |
 | Bias, with the 100 uA bias input | 0.46 mW | 0.37 mW | 0.56 mW |
 | Ladder, from VRT and VRB | 0.24 mW | 0.22 mW | 0.26 mW |
-| Preamplifier array (39 slices) | 7.45 mW | 6.33 mW | 8.63 mW |
-| First-comparator array (39 slices) | 7.73 mW | 5.56 mW | 10.16 mW |
-| StrongARM array (31) | 0.98 mW | 0.67 mW | 1.40 mW |
-| Clock generator and the clock nets it drives | 4.68 mW | 3.64 mW | 6.02 mW |
-| Total | 22.69 mW | 17.69 mW | 28.49 mW |
+| Preamplifier array (39 slices) | 7.45 mW | 6.35 mW | 8.63 mW |
+| First-comparator array (39 slices) | 7.73 mW | 5.57 mW | 10.16 mW |
+| StrongARM array (31) | 0.98 mW | 0.69 mW | 1.40 mW |
+| Clock generator and the clock nets it drives | 4.76 mW | 3.70 mW | 6.13 mW |
+| Total | 23.35 mW | 18.23 mW | 29.32 mW |
 
 ![Power by block](power_breakdown.png)
 
-These are from the `power` bench (`make power`, source 2f0ebc1, extracted array), which runs the converter's own instance list with an ammeter in each block's supply and averages eight periods of the 190.625 MHz sine at -0.5 dBFS at nominal matching. Over the whole 128-sample record the `sine_hf` bench gives 22.36 mW at tt (CI run, extracted array), the figure that the `analog_power` row holds.
+These are from the `power` bench (`make power`, source cd42706, extracted array), which runs the converter's own instance list with an ammeter in each block's supply and averages eight periods of the 190.625 MHz sine at -0.5 dBFS at nominal matching. Over the whole 128-sample record the `sine_hf` bench gives 23.02 mW at tt (CI run, extracted array), the figure that the `analog_power` row holds.
 
 ## Performance
 
@@ -80,8 +82,8 @@ Every row of the specification, from the CI run (source e47c388) unless the row 
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
-| SNDR at 190.625 MHz, -0.5 dBFS (`sndr_190m`) | at least 27 dB | 30.92 dB | tt | extracted array, `sine_hf` |
-| Analog power with the ladder (`analog_power`) | at most 25 mW | 22.36 mW | tt | extracted array, `sine_hf` |
+| SNDR at 190.625 MHz, -0.5 dBFS (`sndr_190m`) | at least 27 dB | 31.37 dB | tt | extracted array, `sine_hf` |
+| Analog power with the ladder (`analog_power`) | at most 25 mW | 23.02 mW | tt | extracted array, `sine_hf` |
 | Missing codes, 9.375 MHz at +0.5 dBFS (`sine_missing_codes`) | 0 | 0 | tt, ss_cold, ff_hot | extracted array, `sine_lf` |
 | Largest code error (`sine_code_error`) | at most 1 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted array, `sine_lf` |
 | Overdrive recovery at 400 MS/s (`overdrive_400`) | 0 errors | 0 of 16 | tt, ss_cold, ff_hot | extracted array, `overdrive` |
@@ -90,17 +92,17 @@ Every row of the specification, from the CI run (source e47c388) unless the row 
 | Threshold INL, 20 seeds (`threshold_inl`) | within 0.5 LSB | -0.34 to 0.32 LSB | tt, ss_cold, ff_hot | extracted array, `thresholds` |
 | Averaged over unaveraged sigma, mean of 20 seeds (`averaging_ratio`) | at most 0.5 | 0.410, 0.409, 0.417 | tt, ss_cold, ff_hot | extracted array, `thresholds` |
 | Array INL at nominal matching (`array_inl`) | within 0.5 LSB | within 0.007 LSB | tt, ss_cold, ff_hot | extracted array, `array` |
-| Model SNDR, 20 seeds (`model_sndr`) | at least 25 dB | 29.55 dB at the worst seed (ss_cold) | tt, ss_cold, ff_hot | model, `model` |
-| Model SNDR, stretch (`model_sndr_stretch`) | at least 28 dB | 29.55 dB | tt, ss_cold, ff_hot | model, `model` |
-| Model SNDR at nominal matching (`model_sndr_typ`) | at least 25 dB | 31.54 dB | tt | model, `model` |
-| Model against transistors (goal `model_agreement_db`) | at most 2 dB | 0.62 dB | tt | model and extracted array |
+| Model SNDR, 20 seeds (`model_sndr`) | at least 25 dB | 30.03 dB at the worst seed (ff_hot) | tt, ss_cold, ff_hot | model, `model` |
+| Model SNDR, stretch (`model_sndr_stretch`) | at least 28 dB | 30.03 dB | tt, ss_cold, ff_hot | model, `model` |
+| Model SNDR at nominal matching (`model_sndr_typ`) | at least 25 dB | 31.15 dB | tt | model, `model` |
+| Model against transistors (goal `model_agreement_db`) | at most 2 dB | 0.22 dB | tt | model and extracted array |
 | Encoder bench (`encoder_failures`, `encoder_vectors`) | 0 failures in at least 1000 vectors | 0 in 2224 | | RTL and gates, `encoder_tb` |
 | Encoder reset (`encoder_reset`) | 0 unknown bits | 0 | | RTL, `encoder_reset` |
 | Encoder routing violations (`encoder_route`) | 0 | 0 | | OpenROAD flow, `encoder_flow` |
-| Encoder setup slack, slow and fast (`encoder_setup_slow`, `encoder_setup_fast`) | at least 0 ns | 0.370 ns, 0.536 ns | slow and fast Liberty | OpenROAD flow |
+| Encoder setup slack, slow and fast (`encoder_setup_slow`, `encoder_setup_fast`) | at least 0 ns | 0.370 ns, 0.503 ns | slow and fast Liberty | OpenROAD flow |
 | Encoder hold slack, slow and fast (`encoder_hold_slow`, `encoder_hold_fast`) | at least 0 ns | 0.638 ns, 0.267 ns | slow and fast Liberty | OpenROAD flow |
 
-The model's 190.625 MHz figures at ss_cold are optimistic, as the dynamic performance section below explains. The project's own rows (track-and-hold gain of at least 0.970, latch decisions, reset residue, track window, thermometer timing) are listed in the README with their figures.
+The project's own rows (track-and-hold gain of at least 0.970, latch decisions, reset residue, track window, thermometer timing) are listed in the README with their figures.
 
 ## Averaged and unaveraged thresholds
 
@@ -126,23 +128,25 @@ The worst corner by the averaged array's INL is ff_hot, and the first plot gives
 
 ![Spectrum at tt](spectrum_tt.png)
 
-The spectrum is the 128-code record of the 190.625 MHz sine at -0.5 dBFS at tt (CI run, `sine_hf`, extracted array): 30.92 dB of SNDR.
+The spectrum is the 128-code record of the 190.625 MHz sine at -0.5 dBFS at tt (CI run, `sine_hf`, extracted array): 31.37 dB of SNDR.
 
 ![SNDR against input frequency](sndr_frequency.png)
 
-The lines are the real-number model at nominal matching at each corner (`make model-agreement`, source bd3067e, model runs on the extracted array's block runs), at -0.5 dBFS; the open triangles are the model at 9.375 MHz and +0.5 dBFS. The filled points are the transistors at nominal matching with the extracted array: the 190.625 MHz record at tt from the CI run and at ss_cold and ff_hot from `make sine-corners` (source 5d94cd3), and the 9.375 MHz +0.5 dBFS record at every corner (triangles, `make model-agreement`, source 63d9ac4 with the circuits of this release).
+The lines are the real-number model at nominal matching at each corner (`make model-agreement`, source cd42706, model runs on the extracted array's block runs), at -0.5 dBFS; the open triangles are the model at 9.375 MHz and +0.5 dBFS. The filled points are the transistors at nominal matching with the extracted array: the 190.625 MHz record at tt from the CI run and at ss_cold and ff_hot from `make sine-corners`, and the 9.375 MHz +0.5 dBFS record at every corner (triangles, `make model-agreement`), all of source cd42706.
 
 | Corner | 9.375 MHz, +0.5 dBFS, transistors | model | 190.625 MHz, -0.5 dBFS, transistors | model |
 |---|---|---|---|---|
-| tt | 28.16 dB, 1 LSB largest error | 28.36 dB, 1 LSB | 30.92 dB | 31.54 dB |
-| ss_cold | 29.54 dB, 1 LSB | 31.21 dB, 1 LSB | 24.23 dB, 2 missing codes | 30.46 dB |
-| ff_hot | 28.04 dB, 1 LSB | 28.21 dB, 1 LSB | 31.52 dB | 31.23 dB |
+| tt | 27.08 dB, 1 LSB largest error | 28.08 dB, 1 LSB | 31.37 dB, 1 LSB | 31.15 dB |
+| ss_cold | 28.42 dB, 1 LSB | 29.67 dB, 1 LSB | 29.14 dB, 1 LSB | 30.91 dB |
+| ff_hot | 26.92 dB, 1 LSB | 27.95 dB, 1 LSB | 31.77 dB, 1 LSB | 30.81 dB |
 
-At ss_cold and 190.625 MHz the converter loses 6.7 dB against tt, and the model does not show it. After a large step the track-and-hold's follower is still slewing when trk falls, and its gate capacitance drags the hold node along, so a sample depends on the one before it. No row of the specification asks for this figure, but you should not rely on the model's 190.625 MHz SNDR at the slow corner. The model carries the share of the held difference that the preamplifier array's load leaves at the latch (0.977, 0.948 and 0.979 at tt, ss_cold and ff_hot), which is what brings it within 2 dB of the transistors at 9.375 MHz.
+No record has a missing code. The model carries the share of the held difference that the preamplifier array's load leaves at the latch (0.987, 0.971 and 0.989 at tt, ss_cold and ff_hot), which is what brings it within 2 dB of the transistors at 9.375 MHz; it is 1.0 to 1.2 dB above them there and 1.8 dB above them at 190.625 MHz at ss_cold.
+
+The converter remembers a full-scale step made within one track phase. The track phase is 0.87 ns at ss_cold, and after a 400 mV step the track-and-hold's follower is still slewing when trk falls and takes part of its gate charge back from the hold node in hold. In the directed bench at ss_cold slice 16's clocked threshold then sits 18.8 mV (0.76 LSB) below mid-scale after a minus full-scale sample and 19.3 mV above it after a plus full-scale one (`make therm-directed`, source cd42706, extracted array). A band-limited read-channel signal moves gradually between samples, and the 190.625 MHz sine above, whose samples step by up to 377 mV, shows 1 LSB of largest error at every corner. The model holds each sample independently and does not show this memory.
 
 ## Noise
 
-The model bench estimates the input-referred noise of one unaveraged chain (track-and-hold, preamplifier and first comparator at slice 16's threshold) from `.noise` with the clock held in track, adding the kT/C of both hold capacitors: 314 uV at tt, 290 uV at ss_cold and 364 uV at ff_hot (`make model-agreement`, source bd3067e), 0.013 to 0.015 LSB. It is an estimate. The clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise. The model adds it as a Gaussian sample at each conversion.
+The model bench estimates the input-referred noise of one unaveraged chain (track-and-hold, preamplifier and first comparator at slice 16's threshold) from `.noise` with the clock held in track, adding the kT/C of both hold capacitors: 301 uV at tt, 277 uV at ss_cold and 351 uV at ff_hot (`make model-agreement`, source cd42706), 0.011 to 0.014 LSB. It is an estimate. The clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise. The model adds it as a Gaussian sample at each conversion.
 
 With the averaged arrays, `make noise` (source e47c388, extracted array) estimates slice 16's chain at the input the same way:
 
