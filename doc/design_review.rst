@@ -113,7 +113,7 @@ Review of the registered encoder input
    * - F4
      - A follower at 0.4 mA slews 0.57 V/ns into 0.7 pF and takes half of the track phase.
      - Costs SNDR margin
-     - Follower current raised to 0.7 mA with a 0.6 pF hold capacitor. When the current source was lengthened to L 1 um for ``th_gain`` (review Y4) its width kept 0.47 mA at tt, and at ss_cold the follower again did not settle within the 0.85 ns track phase (24.23 dB with 2 missing codes at 190.625 MHz). The follower and its source are now 1.5 times wider, 0.70 mA at tt and 0.62 mA at ss_cold, with a 1.2 pF hold capacitor against the follower's gate charge.
+     - Follower current raised to 0.7 mA with a 0.6 pF hold capacitor. When the current source was lengthened to L 1 um for ``th_gain`` (review Y4) its width kept 0.47 mA at tt, and at ss_cold the follower again did not settle within the 0.87 ns track phase (24.23 dB with 2 missing codes at 190.625 MHz). The follower and its source are now 1.5 times wider, 0.70 mA at tt and 0.62 mA at ss_cold, with a 1.2 pF hold capacitor against the follower's gate charge.
      - ``sine_hf`` at tt and at ss_cold; ``th`` at every corner.
      - Fixed: 31.37 dB at tt and 29.14 dB at ss_cold with no missing code (``signoff sim signoff/tokavel.toml sine_hf --corner C``, extracted array), ``th_gain`` 0.9701 at ss_cold as before
    * - F5
@@ -355,7 +355,7 @@ When the overlap reset of the first comparator was replaced by a pMOS equaliser 
      - Model agreement and sine rows under mismatch
      - Compare clocked and DC thresholds over 20 seeds at the worst corner.
      - The ``chain`` bench of review R6: one netlist and one mismatch sample give the DC threshold and, from a clocked staircase swept up and down around it, the clocked threshold of slice 16 (``make chain-offset``).
-     - Met for slice 16 at ss_cold on the layout with the rst columns under both rails: over 20 seeds the clocked threshold lies within 2.05 mV (0.082 LSB) of the DC one, mean +0.17 mV, and within 2.51 mV (0.100 LSB) after a decision of either sign (``make chain-offset``, extracted array). The phases of that bench come from sources with the clock generator's ss_cold timing, so that the DC and clocked parts share one sample. At the ends the converter's clocked thresholds, bracketed from the 9.375 MHz codes at nominal matching, lie about 7, 13 and 2 to 7 mV beyond the DC ones at tt, ss_cold and ff_hot, because the held difference shrinks during hold; that stands in ``signoff/pending`` as ``clocked_thresholds_ends``.
+     - Met for slice 16 at ss_cold on the layout with the rst columns under both rails: over 20 seeds the clocked threshold lies within 1.79 mV (0.071 LSB) of the DC one, mean -0.05 mV, and within 2.19 mV (0.088 LSB) after a decision of either sign (``make chain-offset``, source 8ea80bb, extracted array, with the 1.2 pF track-and-hold; the 0.6 pF one had given 2.05 and 2.51 mV). The phases of that bench come from sources with the clock generator's ss_cold timing, so that the DC and clocked parts share one sample. At the ends the converter's clocked thresholds, bracketed from the 9.375 MHz codes at nominal matching, lie 2.2 to 5.1, 1.0 to 10.2 and 3.3 to 7.8 mV beyond the DC ones at tt, ss_cold and ff_hot (about 7, 13 and 2 to 7 mV with the 0.6 pF track-and-hold), because the held difference shrinks during hold; that stands in ``signoff/pending`` as ``clocked_thresholds_ends``, with three attempts in the attempts record of the clocked end thresholds.
    * - X8
      - q is unknown from power-up until the first c2clk, and the encoder's flow needs input delays for q.
      - Reset test and slack rows

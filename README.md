@@ -22,7 +22,7 @@ The preamplifier array is drawn by a script and simulated in every converter ben
 
 ## Results
 
-Every converter figure below is from the whole `bash .ci/run` of source e47c388 on a clean clone with an empty HOME (37.3 minutes on 8 cores), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. The model rows come from the real-number model, whose parameters the `model` bench takes from block runs on the same netlists (extracted array) in the same CI run.
+Every converter figure below is from the whole `bash .ci/run` of source 8ea80bb on a clean clone with an empty HOME (40.8 minutes on 8 cores; the run of source cd42706 before it, with the same circuits, gave the same values.csv), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. The model rows come from the real-number model, whose parameters the `model` bench takes from block runs on the same netlists (extracted array) in the same CI run.
 
 | Row | Limit | Figure | Corners | Source | Bench |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The other project rows of `signoff/tokavel.toml` are met at every corner in the 
 
 The rows that are missed stand in `signoff/pending` with their reasons and best figures. The preamplifier's outputs are reset by two switches: the 24 um pMOS on rstb and a 60 um nMOS on a phase rst of its own, whose fall the clock generator matches to rstb's rise within 13 ps. At ss_cold the outputs sit near 0.55 V, where the pMOS alone has little gate drive, and the nMOS conducts best just where the pMOS is weakest. The pMOS alone left 10.1 mV of a full-scale step and lost 3 of 10 repeated-sign decisions at ss_cold and at ff_hot; the pair leaves 0.87 mV and loses none (`doc/attempts/reset.md`, four attempts). Each averaging ring is closed with crossed polarity; the preamplifier's ring closes through four unit resistors in series, because its far end brings round a saturated slice where a real neighbour would still be partly linear. One unit pushed slices 1 and 31 out by 1.7 mV at nominal matching, half of the averaged array's spread, and four leave under 0.2 mV at every corner.
 
-The comparator chain of slice 16, as the converter decides, has an input-referred offset of 2.52 mV sigma (0.101 LSB) over 20 seeds at ss_cold, against 1.78 mV for its DC threshold. Its clocked threshold lies within 2.05 mV (0.082 LSB) of the DC threshold that the rows judge, 0.17 mV above it on average, so the two agree within 0.1 LSB. After a decision of one sign the clocked threshold moves by 0.81 mV on average (the memory of the last decision), and it then lies within 2.51 mV of the DC threshold, 0.100 LSB. The first comparator's own track-mode offset is 2.19 mV sigma at its input. These figures are from `make chain-offset` on source c21d252, with the extracted array, outside CI (about 30 minutes on 4 cores). That bench drives the phases from sources with the clock generator's ss_cold timing, so that its DC and clocked parts share one mismatch sample, and it measures slice 16 only. With the rst phase reaching thp through 5.7 fF more than thn, in the layout before the reset gate's columns were extended under the thn rail, the largest difference had been 3.08 mV (0.123 LSB). At the ends of the range the clocked thresholds lie further out than the DC ones, as the model section below describes; that stands in `signoff/pending` as `clocked_thresholds_ends`.
+The comparator chain of slice 16, as the converter decides, has an input-referred offset of 2.42 mV sigma (0.097 LSB) over 20 seeds at ss_cold, against 1.69 mV for its DC threshold. Its clocked threshold lies within 1.79 mV (0.071 LSB) of the DC threshold that the rows judge, 0.05 mV below it on average, so the two agree within 0.1 LSB. After a decision of one sign the clocked threshold moves by 0.79 mV on average (the memory of the last decision), and it then lies within 2.19 mV of the DC threshold, 0.088 LSB. The first comparator's own track-mode offset is 2.19 mV sigma at its input. These figures are from `make chain-offset` on source 8ea80bb, with the extracted array, outside CI (about 30 minutes on 4 cores). With the 320 um followers of the earlier release (source c21d252) the same bench gave 2.52 mV sigma, 1.78 mV for the DC threshold and agreement within 2.05 mV, and 2.51 mV after a decision; the wider followers match better. That bench drives the phases from sources with the clock generator's ss_cold timing, so that its DC and clocked parts share one mismatch sample, and it measures slice 16 only. With the rst phase reaching thp through 5.7 fF more than thn, in the layout before the reset gate's columns were extended under the thn rail, the largest difference had been 3.08 mV (0.123 LSB). At the ends of the range the clocked thresholds lie further out than the DC ones, as the model section below describes; that stands in `signoff/pending` as `clocked_thresholds_ends`.
 
 Slice 16's output capacitance is 184.8 to 184.9 fF extracted against 185.3 fF in the schematic at ss_cold, 183.5 to 183.6 against 183.8 fF at tt and 183.1 to 183.2 against 183.1 fF at ff_hot (`make output-load CORNER=C`, on this source). The dummy fingers at each device's ends have their gate and outer diffusion on their own rail and are listed in the slice's schematic, so the schematic carries their junctions and LVS matches them.
 
@@ -63,7 +63,7 @@ The picture shows the left end of the drawn array (the dummy averaging resistors
 
 ![Spectrum of the 190.625 MHz record at tt](doc/spectrum_tt.png)
 
-The spectrum above is the 128-code record of the `sine_hf` run at tt of the CI run named above, 30.9 dB with the extracted array, drawn by `scripts/plot_datasheet.py` with the spectrum code of `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
+The spectrum above is the 128-code record of the `sine_hf` run at tt of the CI run named above, 31.4 dB with the extracted array, drawn by `scripts/plot_datasheet.py` with the spectrum code of `scripts/plot_spectrum.py` (`make main` writes the same plot to `build/spectrum_tt.png`).
 
 ## Sign-off
 
@@ -92,11 +92,11 @@ These figures are from the `encoder_flow` bench of the CI run named above. Run a
 
 | Corner | Chain DC gain | Bandwidth | Chain noise | kT/C | Total, input-referred |
 |---|---|---|---|---|---|
-| tt | 16.5 | 88 MHz | 132 uV | 118 uV | 177 uV (0.007 LSB) |
-| ss_cold | 19.6 | 80 MHz | 118 uV | 112 uV | 162 uV (0.006 LSB) |
-| ff_hot | 11.9 | 101 MHz | 166 uV | 128 uV | 210 uV (0.008 LSB) |
+| tt | 16.5 | 89 MHz | 130 uV | 83 uV | 154 uV (0.006 LSB) |
+| ss_cold | 19.6 | 81 MHz | 115 uV | 79 uV | 140 uV (0.006 LSB) |
+| ff_hot | 11.9 | 102 MHz | 164 uV | 91 uV | 187 uV (0.007 LSB) |
 
-These are from `make noise` on source e47c388, with the extracted array, outside CI.
+These are from `make noise` on source 8ea80bb, with the extracted array, outside CI; the kT/C is that of the two 1.2 pF hold capacitors.
 
 ## Model
 
@@ -111,7 +111,7 @@ These are from `make noise` on source e47c388, with the extracted array, outside
 | Noise | the `.noise` estimate of the section above, as a Gaussian sample a conversion | `.noise` of one chain at slice 16 |
 | Encoder | `rtl/encoder.sv` as it is | |
 
-A sample takes about 57 s of the command on one core (51 s of ngspice, of which 22 s is the loaded pair, and 6 s of Icarus), besides the sign-off's own set-up of the run. `model_sndr` runs it at 20 seeds at every corner and `model_sndr_typ` at tt at nominal matching; the goal `model_agreement_db` compares the latter with the transistor run's `sndr_190m`.
+A sample takes about 61 s of the command on one core (55 s of ngspice, of which 23 s is the loaded pair, and 6 s of Icarus), in a run at tt of the circuits of source cd42706 beside six other runs, besides the sign-off's own set-up of the run. `model_sndr` runs it at 20 seeds at every corner and `model_sndr_typ` at tt at nominal matching; the goal `model_agreement_db` compares the latter with the transistor run's `sndr_190m`.
 
 `make model-agreement` holds the model against the transistors on a record it was not fitted to, the 9.375 MHz sine at +0.5 dBFS at nominal matching at every corner, with the `sine_lf` bench for the transistors (extracted array) and the `model` bench for the model. It writes `build/agreement/result.md`. Both sets of runs were made on the working tree of this release, with the track-and-hold of the 1.2 pF hold capacitor, and gave:
 
@@ -164,7 +164,7 @@ The tests of the measurement code, the model's parameter extraction and its Icar
 make test
 ```
 
-Both first install the Python packages of `requirements.txt` with pip and write the encoder's XSPICE gates from the RTL (`make encoder`); `make main` also draws, extracts and merges the preamplifier array. Both were tried in a fresh clone of source c21d252 with an empty HOME. `make test` passed its 264 tests in about a minute. `make main` took 28 minutes on one core; its last lines are signoff's figure line, `sine_hf tt: ... sndr_db=30.92 ... analog_mw=22.358 ...`, the two rows it meets (`sndr_190m` at 30.92 dB and `analog_power` at 22.36 mW), and `plot_spectrum: wrote build/spectrum_tt.png`. The run itself is in `build/signoff/tokavel.sim.sine_hf/`.
+Both first install the Python packages of `requirements.txt` with pip and write the encoder's XSPICE gates from the RTL (`make encoder`); `make main` also draws, extracts and merges the preamplifier array. Both were tried in a fresh clone of source 8ea80bb with an empty HOME. `make test` passed its 288 tests in under a minute. `make main` took 27 minutes on one core; its last lines are signoff's figure line, `sine_hf tt: ... sndr_db=31.371 ... analog_mw=23.015 ...`, the two rows it meets (`sndr_190m` at 31.37 dB and `analog_power` at 23.02 mW), and `plot_spectrum: wrote build/spectrum_tt.png`. The run itself is in `build/signoff/tokavel.sim.sine_hf/`.
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does. `make tables` rebuilds the gm/ID and delay tables in `sizing/tables/` from ngspice sweeps, `make netlists` rewrites the arrays and the top level from `ip/generate.py`, and `make tail-check` moves slice 31's threshold by 1 % more tail current. `make layout` draws the preamplifier array into `build/layout/`, `make extract` extracts and merges it, and `make png` redraws its picture. `make output-load CORNER=ss_cold` prints slice 16's output capacitance on the extracted array and on the schematic, and `make noise` gives the noise estimate at every corner. `make chain-offset` runs the comparator chain of slice 16 over 20 seeds at ss_cold (about 6 CPU-minutes a seed) and prints each seed's DC and clocked thresholds.
 
@@ -201,17 +201,17 @@ Each ngspice run takes one core. The times are those of the runs in the CI run n
 
 | Bench | Time a run | Runs in `signoff run` | CPU-minutes |
 |---|---|---|---|
-| `sine_hf`, 128 samples at tt | 24.1 min | 1 | 24.1 |
-| `sine_lf`, 128 samples | 20.1 min to 26.2 min | 3 | 70.3 |
-| `overdrive`, 40 periods | 5.5 min to 8.3 min | 6 | 41.6 |
-| `model`, block runs and two Icarus records | 51 s to 96 s | 61 | 72.9 |
-| `thresholds`, DC sweep of both arrays | 37 s to 64 s | 63 | 49.3 |
-| `latch`, 12 periods with the array's clock load | 30 s to 34 s | 6 | 3.3 |
-| `th` | 10 s to 15 s | 3 | 0.6 |
-| `encoder_flow`, the OpenROAD flow and two OpenSTA runs | 87 s | 1 | about 2 on 2 cores |
-| `array`, with DRC, LVS and extraction | the whole `signoff run signoff/preamp_array.toml` in about 1.5 min | 3 | |
+| `sine_hf`, 128 samples at tt | 26.1 min | 1 | 26.1 |
+| `sine_lf`, 128 samples | 21.8 min to 29.5 min | 3 | 77.1 |
+| `overdrive`, 40 periods | 6.2 min to 8.3 min | 6 | 44.2 |
+| `model`, block runs and two Icarus records | 56 s to 106 s | 61 | 77.0 |
+| `thresholds`, DC sweep of both arrays | 45 s to 76 s | 63 | 57.7 |
+| `latch`, 12 periods with the array's clock load | 34 s to 40 s | 6 | 3.7 |
+| `th` | 14 s | 3 | 0.7 |
+| `encoder_flow`, the OpenROAD flow and two OpenSTA runs | 72 s | 1 | about 1.2 on 2 cores |
+| `array`, with DRC, LVS and extraction | the whole `signoff run signoff/preamp_array.toml` in about 2 min | 3 | |
 
-That CI run took 37.3 minutes on 8 cores. Its processes used 270.4 CPU-minutes in all (268.6 user and 1.8 system, `time` of `bash .ci/run`), of which the runs above add up to about 263; the planted faults' runs and the tests make most of the rest. Both are over the limits of 30 minutes on 8 cores and 180 CPU-minutes; on 2 cores the run would take about 135 minutes, over CI's 120. The model's 61 runs take 72 s on average side by side, over the one CPU-minute a sample that they were budgeted (57 s when one runs alone, of which 22 s is the held pair loaded by the arrays). The previous CI run, without the model rows, took 38.1 minutes and 258.1 CPU-minutes; this run's sines and `overdrive` ran 20 to 30 % faster on the same netlists, which was not traced to a cause. The misses stand in `signoff/pending` as `ci_time`, with three recorded attempts at the run settings in `doc/attempts/ci_time.md`.
+That CI run took 40.8 minutes on 8 cores. Its processes used 295.3 CPU-minutes in all (293.4 user and 1.9 system, `time` of `bash .ci/run`), of which the runs above add up to about 288; the planted faults' runs and the tests make most of the rest. Both are over the limits of 30 minutes on 8 cores and 180 CPU-minutes; on 2 cores the run would take about 150 minutes, over CI's 120. The model's 61 runs take 76 s on average side by side, over the one CPU-minute a sample that they were budgeted (about 61 s when one runs beside a few others: 55 s of ngspice, of which 23 s is the held pair loaded by the arrays, and about 6 s of Icarus). The CI run of the release before it (0.6 pF hold capacitor), in an earlier session, took 37.3 minutes and 270.4 CPU-minutes; the CI run of source cd42706 in this session, whose circuits are this release's, took 42.0 minutes and 304.0 CPU-minutes, with every bench 9 to 30 % slower than in the earlier run, `thresholds` included, whose DC sweep simulates as many devices as before. Whether the machine or the larger track-and-hold accounts for it was not traced. The misses stand in `signoff/pending` as `ci_time`, with three recorded attempts at the run settings in `doc/attempts/ci_time.md`.
 
 ## Sources
 

@@ -2,7 +2,7 @@
 
 Tokavel is a 5-bit, 400 MS/s flash analog-to-digital converter for the PRML read channel of a hard-disk controller, built on IHP SG13G2 with its 1.2 V devices. You give it a differential input of 0.8 V peak to peak, a reference of about 0.5 V, a clock and a 100 uA bias current, and it gives a registered 5-bit binary code 2.5 clock periods after each sample. A track-and-hold per input side drives 39 preamplifier slices, each of which compares one side with its own ladder tap, and the preamplifier and first-comparator outputs are joined by resistive averaging networks, so small input pairs still give 5-bit thresholds. A StrongARM latch resolves each of the 31 used slices, and the encoder corrects single bubbles and registers the code.
 
-Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted array. "Extracted array" means that the drawn preamplifier array is simulated from its extraction and every other block from its schematic with estimated wire loads. Runs named "CI run" are the whole `bash .ci/run` of source e47c388 on a clean clone.
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted array. "Extracted array" means that the drawn preamplifier array is simulated from its extraction and every other block from its schematic with estimated wire loads. Runs named "CI run" are the whole `bash .ci/run` of source 8ea80bb on a clean clone.
 
 ## Pins
 
@@ -78,7 +78,7 @@ These are from the `power` bench (`make power`, source cd42706, extracted array)
 
 ## Performance
 
-Every row of the specification, from the CI run (source e47c388) unless the row says otherwise. The rows marked stretch are goals beyond the specification's limits.
+Every row of the specification, from the CI run (source 8ea80bb) unless the row says otherwise. The rows marked stretch are goals beyond the specification's limits.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
@@ -108,13 +108,13 @@ The project's own rows (track-and-hold gain of at least 0.970, latch decisions, 
 
 The thresholds bench sweeps the held input slowly with the clock held in track and takes each first comparator's zero crossing. Beside the converter's averaged arrays it simulates the same 39 slices with no averaging resistors, so each sample of mismatch gives both. The errors are taken from each array's own line through its first and last threshold.
 
-Over 20 seeds at each corner (CI run, extracted array) the averaged array's thresholds lie 2.6 to 2.7 mV sigma from their line, against 5.5 to 5.6 mV for the unaveraged slices, and the largest error is 8.3 mV against 18.5 mV.
+Over 20 seeds at each corner (CI run, extracted array) the averaged array's thresholds lie 2.57 to 2.67 mV rms from their line, against 5.30 to 5.41 mV for the unaveraged slices, and the largest error is 8.3 mV against 18.4 mV.
 
 | Corner | Sigma ratio, mean of 20 seeds | Sigma ratio, seeds | DNL, averaged | DNL, unaveraged | INL, averaged | INL, unaveraged |
 |---|---|---|---|---|---|---|
-| tt | 0.410 | 0.20 to 0.72 | -0.14 to 0.18 LSB | -0.95 to 0.81 LSB | -0.31 to 0.31 LSB | -0.74 to 0.69 LSB |
+| tt | 0.410 | 0.20 to 0.71 | -0.14 to 0.18 LSB | -0.95 to 0.81 LSB | -0.31 to 0.31 LSB | -0.74 to 0.69 LSB |
 | ss_cold | 0.409 | 0.21 to 0.75 | -0.15 to 0.18 LSB | -0.96 to 0.81 LSB | -0.31 to 0.30 LSB | -0.74 to 0.69 LSB |
-| ff_hot | 0.417 | 0.21 to 0.69 | -0.15 to 0.20 LSB | -0.94 to 0.80 LSB | -0.34 to 0.32 LSB | -0.74 to 0.72 LSB |
+| ff_hot | 0.417 | 0.21 to 0.69 | -0.15 to 0.20 LSB | -0.94 to 0.80 LSB | -0.34 to 0.32 LSB | -0.74 to 0.71 LSB |
 
 The worst corner by the averaged array's INL is ff_hot, and the first plot gives the error of each slice there for every seed of both arrays. The sigma ratio of one seed varies widely because 31 thresholds are few to take a sigma from; the row holds the mean.
 
@@ -148,13 +148,13 @@ The converter remembers a full-scale step made within one track phase. The track
 
 The model bench estimates the input-referred noise of one unaveraged chain (track-and-hold, preamplifier and first comparator at slice 16's threshold) from `.noise` with the clock held in track, adding the kT/C of both hold capacitors: 301 uV at tt, 277 uV at ss_cold and 351 uV at ff_hot (`make model-agreement`, source cd42706), 0.011 to 0.014 LSB. It is an estimate. The clocked preamplifier amplifies for about 1.1 ns from its reset rather than settling, so its real noise bandwidth differs from the static one, and the transient benches carry no device noise. The model adds it as a Gaussian sample at each conversion.
 
-With the averaged arrays, `make noise` (source e47c388, extracted array) estimates slice 16's chain at the input the same way:
+With the averaged arrays, `make noise` (source 8ea80bb, extracted array, the two 1.2 pF hold capacitors' kT/C) estimates slice 16's chain at the input the same way:
 
 | Corner | Chain DC gain | Bandwidth | Chain noise | kT/C | Total, input-referred |
 |---|---|---|---|---|---|
-| tt | 16.5 | 88 MHz | 132 uV | 118 uV | 177 uV (0.007 LSB) |
-| ss_cold | 19.6 | 80 MHz | 118 uV | 112 uV | 162 uV (0.006 LSB) |
-| ff_hot | 11.9 | 101 MHz | 166 uV | 128 uV | 210 uV (0.008 LSB) |
+| tt | 16.5 | 89 MHz | 130 uV | 83 uV | 154 uV (0.006 LSB) |
+| ss_cold | 19.6 | 81 MHz | 115 uV | 79 uV | 140 uV (0.006 LSB) |
+| ff_hot | 11.9 | 102 MHz | 164 uV | 91 uV | 187 uV (0.007 LSB) |
 
 Both are far below the quantisation noise of 7.2 mV, so the converter's SNDR is not set by its noise.
 

@@ -4,7 +4,7 @@ After a full-scale sample the held difference kept moving for about 1.5 ns after
 
 ## Mechanism
 
-The pMOS follower's output rises through its current source. After a large upward step of the hold node the follower is cut off while the current source slews its output up into about 1 pF (the averaged arrays' input and 120 fF of bus). As the output catches up, the follower's channel forms again, and its gate-source charge comes from the hold node, which floats once trk falls. The hold node therefore moves in the direction of the step during hold. The track phase is about 0.85 ns at ss_cold, too short for the follower to finish slewing and settle at 0.40 mA.
+The pMOS follower's output rises through its current source. After a large upward step of the hold node the follower is cut off while the current source slews its output up into about 1 pF (the averaged arrays' input and 120 fF of bus). As the output catches up, the follower's channel forms again, and its gate-source charge comes from the hold node, which floats once trk falls. The hold node therefore moves in the direction of the step during hold. The track phase is about 0.87 ns at ss_cold, too short for the follower to finish slewing and settle at 0.40 mA.
 
 ## Rig
 
@@ -25,4 +25,4 @@ Scaling the follower and its current source together by 1.5 keeps every device a
 
 With attempt 1, `signoff sim signoff/tokavel.toml sine_hf --corner ss_cold` (extracted array, nominal matching) gives 29.14 dB, no missing code and 1 LSB of largest error, where the release gave 24.23 dB, 2 missing codes and 2 LSB.
 
-What is left shows in the directed thermometer bench at ss_cold, which steps the input by 400 mV at 0.65 ns after a rising edge: the follower outputs are still 15.6 mV short of the step when trk falls, and in hold their difference then moves by about 46 mV in the step's direction, so slice 16's clocked threshold sits about 19 mV towards the full-scale sample before it (-18.9 mV after minus full scale, +19.4 mV after plus full scale). That is a full-scale step inside a 0.85 ns track phase, which a band-limited read-channel signal does not make; the sine at the same corner moves at most 377 mV between samples but changes gradually, and loses 5.9 mV at most. Taking the step's memory out would need a track phase long enough for the follower to settle, or a follower that does not cut off (class AB), which is a change of the clock plan or of the block's topology and is not made in this release.
+What is left shows in the directed thermometer bench at ss_cold, which steps the input by 400 mV at 0.65 ns after a rising edge: the follower outputs are still 15.6 mV short of the step when trk falls (a run of the bench with an 8 times wider search, at a -19 mV sample), and in hold their difference then moves by about 46 mV in the step's direction, so slice 16's clocked threshold sits about 19 mV towards the full-scale sample before it (-18.76 mV after minus full scale and +19.33 mV after plus full scale, `make therm-directed`). That is a full-scale step inside a 0.87 ns track phase, which a band-limited read-channel signal does not make; the sine at the same corner moves at most 377 mV between samples but changes gradually, and loses 5.9 mV at most. Taking the step's memory out would need a track phase long enough for the follower to settle, or a follower that does not cut off (class AB), which is a change of the clock plan or of the block's topology and is not made in this release.
