@@ -22,7 +22,7 @@ The preamplifier array is drawn by a script and simulated in every converter ben
 
 ## Results
 
-Every converter figure below is from the whole `bash .ci/run` of source 8ea80bb on a clean clone with an empty HOME (40.8 minutes on 8 cores; the run of source cd42706 before it, with the same circuits, gave the same values.csv), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. The model rows come from the real-number model, whose parameters the `model` bench takes from block runs on the same netlists (extracted array) in the same CI run.
+Every converter figure below is from the whole `bash .ci/run` of source 8ea80bb on a clean clone with an empty HOME; the runs of source cd42706 before it and of source 12f3b99 after it, with the same circuits and benches, gave the same values.csv (their times are in the CPU time section), read from `build/signoff/tokavel/spec/values.csv` and the runs' post logs. In every converter bench (`th`, `thresholds`, `overdrive`, `sine_lf`, `sine_hf`) the preamplifier array is the extracted one, Magic's extraction with each device's fingers merged, and the other blocks are schematics with estimated wire loads. signoff's table calls these runs "schematic", because the other blocks are; the header of each run's `cells.spice` reads "preamp_array, extracted by the project". `latch` holds three schematic slices, whose output capacitance is within 2 fF of the extracted array's at every corner (`make output-load`). The array figures are from `signoff run signoff/preamp_array.toml` in the same CI run. The model rows come from the real-number model, whose parameters the `model` bench takes from block runs on the same netlists (extracted array) in the same CI run.
 
 | Row | Limit | Figure | Corners | Source | Bench |
 |---|---|---|---|---|---|
@@ -197,21 +197,21 @@ The reset ends 140, 210 and 110 ps after the sampling instant at tt, ss_cold and
 
 ## CPU time
 
-Each ngspice run takes one core. The times are those of the runs in the CI run named above, read from the first and last file written in each run's folder, with eight runs side by side on the 8-core machine and nothing else running.
+Each ngspice run takes one core. The times are those of the runs in the CI run of source 12f3b99, read from the first and last file written in each run's folder, with eight runs side by side on the 8-core machine and nothing else running.
 
 | Bench | Time a run | Runs in `signoff run` | CPU-minutes |
 |---|---|---|---|
-| `sine_hf`, 128 samples at tt | 26.1 min | 1 | 26.1 |
-| `sine_lf`, 128 samples | 21.8 min to 29.5 min | 3 | 77.1 |
-| `overdrive`, 40 periods | 6.2 min to 8.3 min | 6 | 44.2 |
-| `model`, block runs and two Icarus records | 56 s to 106 s | 61 | 77.0 |
-| `thresholds`, DC sweep of both arrays | 45 s to 76 s | 63 | 57.7 |
-| `latch`, 12 periods with the array's clock load | 34 s to 40 s | 6 | 3.7 |
-| `th` | 14 s | 3 | 0.7 |
-| `encoder_flow`, the OpenROAD flow and two OpenSTA runs | 72 s | 1 | about 1.2 on 2 cores |
+| `sine_hf`, 128 samples at tt | 22.6 min | 1 | 22.6 |
+| `sine_lf`, 128 samples | 19.1 min to 25.6 min | 3 | 67.6 |
+| `overdrive`, 40 periods | 5.0 min to 7.3 min | 6 | 37.4 |
+| `model`, block runs and two Icarus records | 54 s to 97 s | 61 | 68.9 |
+| `thresholds`, DC sweep of both arrays | 38 s to 71 s | 63 | 52.1 |
+| `latch`, 12 periods with the array's clock load | 31 s to 35 s | 6 | 3.3 |
+| `th` | 12 s to 13 s | 3 | 0.6 |
+| `encoder_flow`, the OpenROAD flow and two OpenSTA runs | 80 s | 1 | about 1.3 on 2 cores |
 | `array`, with DRC, LVS and extraction | the whole `signoff run signoff/preamp_array.toml` in about 2 min | 3 | |
 
-That CI run took 40.8 minutes on 8 cores. Its processes used 295.3 CPU-minutes in all (293.4 user and 1.9 system, `time` of `bash .ci/run`), of which the runs above add up to about 288; the planted faults' runs and the tests make most of the rest. Both are over the limits of 30 minutes on 8 cores and 180 CPU-minutes; on 2 cores the run would take about 150 minutes, over CI's 120. The model's 61 runs take 76 s on average side by side, over the one CPU-minute a sample that they were budgeted (about 61 s when one runs beside a few others: 55 s of ngspice, of which 23 s is the held pair loaded by the arrays, and about 6 s of Icarus). The CI run of the release before it (0.6 pF hold capacitor), in an earlier session, took 37.3 minutes and 270.4 CPU-minutes; the CI run of source cd42706 in this session, whose circuits are this release's, took 42.0 minutes and 304.0 CPU-minutes, with every bench 9 to 30 % slower than in the earlier run, `thresholds` included, whose DC sweep simulates as many devices as before. Whether the machine or the larger track-and-hold accounts for it was not traced. The misses stand in `signoff/pending` as `ci_time`, with three recorded attempts at the run settings in `doc/attempts/ci_time.md`.
+These are the runs of the CI run of source 12f3b99, the last of three whole CI runs of this release's circuits on a clean clone with an empty HOME, each of which ended in `SIGNOFF PASS` for both configurations with the same `values.csv`. It took 36.3 minutes on 8 cores. Its processes used 261.1 CPU-minutes in all (259.3 user and 1.8 system, `time` of `bash .ci/run`), of which the runs above add up to about 254; the planted faults' runs and the tests make most of the rest. The two runs before it took 42.0 minutes and 304.0 CPU-minutes (source cd42706) and 40.8 minutes and 295.3 CPU-minutes (source 8ea80bb) on the same circuits and decks, so the same work varies by about 15 % from run to run on this machine; the cause was not traced. Each run is over the limits of 30 minutes on 8 cores and 180 CPU-minutes; on 2 cores the last would take about 130 minutes, over CI's 120. The model's 61 runs take 68 s on average side by side, over the one CPU-minute a sample that they were budgeted (about 61 s when one runs beside a few others: 55 s of ngspice, of which 23 s is the held pair loaded by the arrays, and about 6 s of Icarus). The CI run of the release before this one (0.6 pF hold capacitor), in an earlier session, took 37.3 minutes and 270.4 CPU-minutes. The misses stand in `signoff/pending` as `ci_time`, with three recorded attempts at the run settings in `doc/attempts/ci_time.md`.
 
 ## Sources
 

@@ -51,7 +51,7 @@ encclk   _________/‾‾‾‾\____/‾‾‾‾\____/‾‾‾‾\____/‾‾�
 
 The trk edges are from the `sine_hf` runs at nominal matching, with the two track-and-holds' 80 um switches on trk (`make main` and `make sine-corners`, source cd42706, extracted array); the other phases are from the `latch` runs at 400 MS/s of the CI run of source 466eb2b, whose clock generator drives the same phases. The track phase is 0.87 ns at ss_cold, 1.00 ns at tt and 1.06 ns at ff_hot.
 
-The thermometer bits settle at least 0.52 ns before the `encclk` edge that registers them and hold at least 1.51 ns after it in the 9.375 MHz records (`sine_lf` at every corner, nominal matching, extracted array). A decision near a threshold after a full-scale sample comes later: the directed bench at ss_cold, which holds slice 16 at its clocked threshold after each full-scale sample, bounds the setup at 0.474 ns and the hold at 1.898 ns (`make therm-directed`, source cd42706, extracted array), and the encoder's constraints take that setup.
+The thermometer bits settle at least 0.52 ns before the `encclk` edge that registers them and hold at least 1.51 ns after it in the 9.375 MHz records (`sine_lf` at every corner, CI run, nominal matching, extracted array). A decision near a threshold after a full-scale sample comes later: the directed bench at ss_cold, which holds slice 16 at its clocked threshold after each full-scale sample, bounds the setup at 0.474 ns and the hold at 1.898 ns (`make therm-directed`, source cd42706, extracted array), and the encoder's constraints take that setup.
 
 ## Reference and common mode
 

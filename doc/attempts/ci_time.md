@@ -25,6 +25,6 @@ A 30 ns window of `sine_hf` at tt takes 7,369 Newton iterations over 2,005 time 
 | 2 | Sine with abstol 1e-10 | 7,145 iterations, 3 % fewer | Not kept, too small |
 | 3 | Sine with the trapezoidal rule, or with reltol 2e-3 | 6,102 and 6,144 iterations, 17 % fewer | Not kept: SG13G2 runs need the Gear rule, and a looser reltol trades accuracy of millivolt decisions for time |
 
-The CI runs of this release (the 1.2 pF track-and-hold) took 42.0 minutes and 304.0 CPU-minutes (source cd42706) and 40.8 minutes and 295.3 CPU-minutes (source 8ea80bb, the same circuits), against 37.3 and 270.4 for the release before it in an earlier session: the sines 103, `overdrive` 44, `model` 77, `thresholds` 58, `latch` and `th` 4, with `sine_lf` at ff_hot the longest at 29.5 minutes. Every bench ran 9 to 30 % slower than in that earlier run, `thresholds` included, which simulates as many devices as before; the cause was not traced.
+The three CI runs of this release (the 1.2 pF track-and-hold) took 42.0 minutes and 304.0 CPU-minutes (source cd42706), 40.8 minutes and 295.3 CPU-minutes (source 8ea80bb) and 36.3 minutes and 261.1 CPU-minutes (source 12f3b99), on the same circuits and benches, against 37.3 and 270.4 for the release before it in an earlier session. In the last run the sines took 90 CPU-minutes, `overdrive` 37, `model` 69, `thresholds` 52, `latch` and `th` 4, with `sine_lf` at ff_hot the longest at 25.6 minutes. The same work thus varies by about 15 % from run to run on this machine, `thresholds` included, which simulates as many devices as before; the cause was not traced.
 
 None of these meets both limits. The sines alone need about 112 CPU-minutes and 26 minutes for the slowest one without other load, so 30 minutes on 8 cores is out of reach with the sign-off's setup time added, and cutting 55 CPU-minutes would need fewer devices (for instance a second comparator without its output inverters, 248 PSP instances) or fewer repeated decisions in `overdrive`, which holds at least 8 samples of each sign. Both are design or test changes, not run-time settings, and neither is made here. `ci_time` stays in `signoff/pending` with the figures of the last CI run.
