@@ -210,4 +210,4 @@ The model bench printed a largest code error of 4 to 6 LSB for the 190.625 MHz r
 
 ## Directed bench searched round the old thresholds
 
-With the 1.2 pF track-and-hold, the directed thermometer bench at ss_cold first stopped without a bound: started from the centres of the 0.6 pF release (-18.45 and +18.95 mV), its upward search had not settled when the record ended. Two runs with an 8 times wider search step, from 0 mV and from -12 and +12 mV (`signoff sim signoff/tokavel.toml therm_directed --corner ss_cold --at step=2m ...`, extracted array), put the thresholds at -19.0 and +19.4 mV within 0.25 mV. With the centres moved to -18.9 and +19.35 mV the normal search converged, at -18.76 and +19.33 mV, each bracketed within 31 uV (`make therm-directed`, source cd42706, extracted array).
+With the 1.2 pF track-and-hold, the thresholds after a full-scale sample were not known, and the bench's search only reaches about 1 mV from its centres. A first run with an 8 times wider step from 0 mV stopped without a bound, its upward search ending at -7.5 mV, the end of its reach. A second run with that step from -12 and +12 mV (`signoff sim signoff/tokavel.toml therm_directed --corner ss_cold --at step=2m ...`, extracted array), put the thresholds at -19.0 and +19.4 mV within 0.25 mV, but stopped too, because its last step was still 0.25 mV. With the centres moved to -18.9 and +19.35 mV the normal search converged, at -18.76 and +19.33 mV, each bracketed within 31 uV (`make therm-directed`, source cd42706, extracted array).
