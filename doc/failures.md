@@ -208,6 +208,6 @@ At ss_cold the 190.625 MHz record gave 24.23 dB with 2 missing codes and 2 LSB o
 
 The model bench printed a largest code error of 4 to 6 LSB for the 190.625 MHz record (`max_error_lsb`; 4 at tt and 6 at ss_cold in `signoff sim signoff/tokavel.toml model --corner tt,ss_cold,ff_hot --samples 0` on source cd42706), where its SNDR of 31 dB and the transistors' 1 LSB left no room for such errors. It took each code's ideal value from the input at the sampling clock's falling edge, while the model samples its trk delay later (307 ps at tt, 457 ps at ss_cold), and at 190.625 MHz the input moves up to 5.4 LSB in 300 ps. The reference is now taken at the model's own sampling instant, with a test whose record is sampled 300 ps late. Recomputed from the same runs' parameters, the largest error is then 2, 3 and 2 LSB at tt, ss_cold and ff_hot; the rest is the hold node's lag in track (its time constant reaches 123, 271 and 98 ps at the top of the swing), which the transistors share; their figure is read against the encoder clock's edge less the latency rather than the sampling instant. No row reads the 190.625 MHz code error. The 9.375 MHz figures, which move 20 times less, and every SNDR are unchanged.
 
-## Directed bench searched round the old thresholds
+## Directed bench without centres for the new track-and-hold
 
 With the 1.2 pF track-and-hold, the thresholds after a full-scale sample were not known, and the bench's search only reaches about 1 mV from its centres. A first run with an 8 times wider step from 0 mV stopped without a bound, its upward search ending at -7.5 mV, the end of its reach. A second run with that step from -12 and +12 mV (`signoff sim signoff/tokavel.toml therm_directed --corner ss_cold --at step=2m ...`, extracted array), put the thresholds at -19.0 and +19.4 mV within 0.25 mV, but stopped too, because its last step was still 0.25 mV. With the centres moved to -18.9 and +19.35 mV the normal search converged, at -18.76 and +19.33 mV, each bracketed within 31 uV (`make therm-directed`, source cd42706, extracted array).
