@@ -142,7 +142,7 @@ The lines are the real-number model at nominal matching at each corner (`make mo
 
 No record has a missing code. The model carries the share of the held difference that the preamplifier array's load leaves at the latch (0.987, 0.971 and 0.989 at tt, ss_cold and ff_hot), which is what brings it within 2 dB of the transistors at 9.375 MHz; it is 1.0 to 1.2 dB above them there and 1.8 dB above them at 190.625 MHz at ss_cold.
 
-The converter remembers a full-scale step made within one track phase. The track phase is 0.87 ns at ss_cold, and after a 400 mV step the track-and-hold's follower is still slewing when trk falls and takes part of its gate charge back from the hold node in hold. In the directed bench at ss_cold slice 16's clocked threshold then sits 18.8 mV (0.76 LSB) below mid-scale after a minus full-scale sample and 19.3 mV above it after a plus full-scale one (`make therm-directed`, source cd42706, extracted array). A band-limited read-channel signal moves gradually between samples, and the 190.625 MHz sine above, whose samples step by up to 377 mV, shows 1 LSB of largest error at every corner. The model holds each sample independently and does not show this memory.
+The converter remembers a full-scale step made within one track phase. The track phase is 0.87 ns at ss_cold, and after a 400 mV step the track-and-hold's follower is still slewing when trk falls and takes part of its gate charge back from the hold node in hold. In the directed bench at ss_cold slice 16's clocked threshold then sits 18.8 mV (0.76 LSB) below mid-scale after a minus full-scale sample and 19.3 mV above it after a plus full-scale one (`make therm-directed`, source cd42706, extracted array). A band-limited read-channel signal moves gradually between samples, and the 190.625 MHz sine above, whose samples step by up to 377 mV, shows 1 LSB of largest error at every corner. On that sine too the hold nodes' difference moves by up to 48 mV in hold at ss_cold and 50 mV at ff_hot, growing with the step from the sample before, which a sine takes mostly as gain and phase and a broadband signal as intersymbol interference of about an eighth of the step (a copy of the `sine_hf` deck cut to 45 ns, nominal matching, extracted array). The model holds each sample independently and does not show this memory.
 
 ## Noise
 

@@ -202,7 +202,7 @@ The model bench measured the first comparator's gain at the c2clk edge on two co
 
 ## Held signal remembers the previous sample
 
-At ss_cold the 190.625 MHz record gave 24.23 dB with 2 missing codes and 2 LSB of largest error (`make sine-corners`, source 5d94cd3, extracted array), 6.7 dB under tt. After a large upward step the pMOS follower is cut off while its current source slews the output up into the averaged arrays' 1 pF; the 0.87 ns track phase at ss_cold ends before it settles, and as its channel forms again in hold it takes its charge from the floating 0.6 pF hold node, which moves in the step's direction. The hold capacitor is now 1.2 pF with an 80 um switch and 40 um dummy, and the follower and its current source are 1.5 times wider (480 um and 1470 um, 0.70 mA at tt, the architecture's budget), so every device keeps its current density and the DC gain and level are unchanged. The same record at ss_cold now gives 29.14 dB, no missing code and 1 LSB (`signoff sim signoff/tokavel.toml sine_hf --corner ss_cold`, extracted array); the attempts are in the track-and-hold memory record. A full-scale step inside one track phase still leaves its mark: in the directed thermometer bench at ss_cold the held difference moves by about 46 mV in hold after a 400 mV step, and slice 16's clocked threshold sits 18.8 mV below mid-scale after minus full scale and 19.3 mV above it after plus full scale.
+At ss_cold the 190.625 MHz record gave 24.23 dB with 2 missing codes and 2 LSB of largest error (`make sine-corners`, source 5d94cd3, extracted array), 6.7 dB under tt. After a large upward step the pMOS follower is cut off while its current source slews the output up into the averaged arrays' 1 pF; the 0.87 ns track phase at ss_cold ends before it settles, and as its channel forms again in hold it takes its charge from the floating 0.6 pF hold node, which moves in the step's direction. The hold capacitor is now 1.2 pF with an 80 um switch and 40 um dummy, and the follower and its current source are 1.5 times wider (480 um and 1470 um, 0.70 mA at tt, the architecture's budget), so every device keeps its current density and the DC gain and level are unchanged. The same record at ss_cold now gives 29.14 dB, no missing code and 1 LSB (`signoff sim signoff/tokavel.toml sine_hf --corner ss_cold`, extracted array); the attempts are in the track-and-hold memory record. A full-scale step inside one track phase still leaves its mark: in the directed thermometer bench at ss_cold the held difference moves by about 46 mV in hold after a 400 mV step, and slice 16's clocked threshold sits 18.8 mV below mid-scale after minus full scale and 19.3 mV above it after plus full scale. Read on the 190.625 MHz sine itself (a copy of the `sine_hf` deck cut to 45 ns, nominal matching, extracted array), the hold nodes' difference still moves in hold, between trk's fall and c1ltch's rise, by up to 48 mV at ss_cold and 50 mV at ff_hot, against 70 mV with the 0.6 pF capacitor at ss_cold, while the follower outputs' difference moves by up to 149 and 116 mV as they settle. The move grows with the step from the sample before, so it acts mostly as a gain and phase on a sine, which is why the held SNDR rose to 42.5 dB; on a broadband signal it is intersymbol interference of about an eighth of the step. It is reduced, not removed.
 
 ## Model's code error read against the clock edge
 

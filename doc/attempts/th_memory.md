@@ -25,4 +25,4 @@ Scaling the follower and its current source together by 1.5 keeps every device a
 
 With attempt 1, `signoff sim signoff/tokavel.toml sine_hf --corner ss_cold` (extracted array, nominal matching) gives 29.14 dB, no missing code and 1 LSB of largest error, where the release gave 24.23 dB, 2 missing codes and 2 LSB.
 
-What is left shows in the directed thermometer bench at ss_cold, which steps the input by 400 mV at 0.65 ns after a rising edge: the follower outputs are still 15.6 mV short of the step when trk falls (a run of the bench with an 8 times wider search, at a -19 mV sample), and in hold their difference then moves by about 46 mV in the step's direction, so slice 16's clocked threshold sits about 19 mV towards the full-scale sample before it (-18.76 mV after minus full scale and +19.33 mV after plus full scale, `make therm-directed`). That is a full-scale step inside a 0.87 ns track phase, which a band-limited read-channel signal does not make; the sine at the same corner moves at most 377 mV between samples but changes gradually, and loses 5.9 mV at most. Taking the step's memory out would need a track phase long enough for the follower to settle, or a follower that does not cut off (class AB), which is a change of the clock plan or of the block's topology and is not made in this release.
+What is left shows in the directed thermometer bench at ss_cold, which steps the input by 400 mV at 0.65 ns after a rising edge: the follower outputs are still 15.6 mV short of the step when trk falls (a run of the bench with an 8 times wider search, at a -19 mV sample), and in hold their difference then moves by about 46 mV in the step's direction, so slice 16's clocked threshold sits about 19 mV towards the full-scale sample before it (-18.76 mV after minus full scale and +19.33 mV after plus full scale, `make therm-directed`). That is a full-scale step inside a 0.87 ns track phase, which a band-limited read-channel signal does not make; the sine at the same corner moves at most 377 mV between samples but changes gradually, and loses 5.9 mV at most. Read on the 190.625 MHz sine itself (a copy of the `sine_hf` deck cut to 45 ns, nominal matching, extracted array), the hold nodes' difference still moves in hold, between trk's fall and c1ltch's rise, by up to 48 mV at ss_cold and 50 mV at ff_hot, against 70 mV with the 0.6 pF capacitor at ss_cold, while the follower outputs' difference moves by up to 149 and 116 mV as they settle. The move grows with the step from the sample before, so it acts mostly as a gain and phase on a sine, which is why the held SNDR rose to 42.5 dB; on a broadband signal it is intersymbol interference of about an eighth of the step. It is reduced, not removed. Taking the step's memory out would need a track phase long enough for the follower to settle, or a follower that does not cut off (class AB), which is a change of the clock plan or of the block's topology and is not made in this release.
